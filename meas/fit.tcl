@@ -1,6 +1,6 @@
 # Held values against the input: delay, gain and offset
 
-set fit_delay_range {0 4e-9}
+set fit_delay_range {-1e-9 4e-9}
 set fit_gain_tolerance 0.01
 set fit_residual_limit 0.010
 

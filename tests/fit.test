@@ -30,6 +30,11 @@ test fit-1.1 {delay of 0.3 ns is found and every capture counts} -body {
         [near [dict get $fit offset] 0.0 1e-6] [counted $fit]
 } -result {1 1 1 12}
 
+test fit-1.1b {delay of -0.3 ns is found and every capture counts} -body {
+    set fit [sine_fit delay -0.3e-9]
+    list [near [dict get $fit delay] -0.3e-9 2e-12] [counted $fit]
+} -result {1 12}
+
 test fit-1.2 {capture 10 ns late fails on its delay} -body {
     set fit [sine_fit delay 10.3e-9]
     list [near [dict get $fit delay] 10.3e-9 2e-12] [counted $fit] [lindex [fit_verdicts $fit] 0]
@@ -55,7 +60,7 @@ test fit-1.6 {gain limit from both sides} -body {
 } -result {12 0 12 0}
 
 test fit-1.7 {delay limits} -body {
-    list [counted [sine_fit delay 0.05e-9]] [counted [sine_fit delay -0.05e-9]] \
+    list [counted [sine_fit delay -0.95e-9]] [counted [sine_fit delay -1.05e-9]] \
         [counted [sine_fit delay 3.95e-9]] [counted [sine_fit delay 4.05e-9]]
 } -result {12 0 12 0}
 

@@ -31,14 +31,14 @@ C {lab_pin.sym} -20 -240 0 0 {name=l9 lab=node_b}
 C {lab_pin.sym} 20 -270 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 20 -240 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 20 -210 0 0 {name=l12 lab=node_a}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=M4 l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {24u cascode with its gate at VDDL holds the lv drain under 1.1 V and outdrives the load} 40 -160 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -120 0 0 {name=M4 l=0.6u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {0.6u, since its gate sits at 0 V below a 3.63 V drain while VDDL is down. 48u holds the lv drain under 1.1 V and outdrives the load by far, which keeps the delay from following VDDL} 40 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 -120 0 0 {name=l13 lab=VDDL}
 C {lab_pin.sym} 20 -150 0 0 {name=l14 lab=node_a}
 C {lab_pin.sym} 20 -120 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 -90 0 0 {name=l16 lab=drain_a}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-T {6u thin-oxide input, so the cascode sets the current} 40 -40 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M5 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {12u thin-oxide input, so the cascode sets the current} 40 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 0 0 0 {name=l17 lab=IN}
 C {lab_pin.sym} 20 -30 0 0 {name=l18 lab=drain_a}
 C {lab_pin.sym} 20 0 0 0 {name=l19 lab=VSS}
@@ -49,13 +49,13 @@ C {lab_pin.sym} 280 -240 0 0 {name=l21 lab=node_a}
 C {lab_pin.sym} 320 -270 0 0 {name=l22 lab=VDD}
 C {lab_pin.sym} 320 -240 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 320 -210 0 0 {name=l24 lab=node_b}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -120 0 0 {name=M7 l=0.45u w=24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 -120 0 0 {name=M7 l=0.6u w=48u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 T {matches M4} 340 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 -120 0 0 {name=l25 lab=VDDL}
 C {lab_pin.sym} 320 -150 0 0 {name=l26 lab=node_b}
 C {lab_pin.sym} 320 -120 0 0 {name=l27 lab=VSS}
 C {lab_pin.sym} 320 -90 0 0 {name=l28 lab=drain_b}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M8 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 300 0 0 0 {name=M8 l=0.13u w=12u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 T {matches M5} 340 -40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 280 0 0 0 {name=l29 lab=in_b}
 C {lab_pin.sym} 320 -30 0 0 {name=l30 lab=drain_b}

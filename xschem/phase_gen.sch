@@ -54,17 +54,18 @@ C {lab_pin.sym} 960 -310 0 0 {name=l23 lab=mode0_hv}
 C {lab_pin.sym} 960 -290 0 0 {name=l24 lab=mode0_hv_b}
 T {WIN delay} -100 -60 0 0 0.3 0.3 {}
 T {WIN and MODE come from flip-flops on the same CLK edge, as little as 0.1 ns after it.
-WIN is held back here (0.8 ns at ff_m40, 2 ns at ss_125) so that CLK always closes the
-track gate first. A latch on WIN would need the same delay to hold, so there is none.} -100 -20 0 0 0.2 0.2 {}
-C {xschem/hv_inverter.sym} 0 100 0 0 {name=xwin_delay1 nwidth=0.5u pwidth=1u nlength=2u plength=2u}
-T {2u long, for delay} -30 150 0 0 0.2 0.2 {}
+WIN is held back here by a poly RC between two plain inverters, so that CLK always closes the
+track gate first. Long-channel inverters were kicked past the rails by their own gate-drain
+capacitance, so the delay sits in the RC.} -100 -20 0 0 0.2 0.2 {}
+C {xschem/hv_inverter.sym} 0 100 0 0 {name=xwin_delay1 nwidth=1u pwidth=2u nlength=0.6u plength=0.5u}
+T {drives the RC} -30 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 100 0 0 {name=l25 lab=win_hv}
 C {lab_pin.sym} 40 100 0 0 {name=l26 lab=win_delay1}
 C {lab_pin.sym} 0 60 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 0 140 0 0 {name=l28 lab=VSS}
-C {xschem/hv_inverter.sym} 200 100 0 0 {name=xwin_delay2 nwidth=0.5u pwidth=1u nlength=2u plength=2u}
-T {as xwin_delay1} 170 150 0 0 0.2 0.2 {}
-C {lab_pin.sym} 160 100 0 0 {name=l29 lab=win_delay1}
+C {xschem/hv_inverter.sym} 200 100 0 0 {name=xwin_delay2 nwidth=1u pwidth=2u nlength=0.6u plength=0.5u}
+T {restores the edge} 170 150 0 0 0.2 0.2 {}
+C {lab_pin.sym} 160 100 0 0 {name=l29 lab=win_rc}
 C {lab_pin.sym} 240 100 0 0 {name=l30 lab=win_late}
 C {lab_pin.sym} 200 60 0 0 {name=l31 lab=VDD}
 C {lab_pin.sym} 200 140 0 0 {name=l32 lab=VSS}
@@ -74,6 +75,14 @@ C {lab_pin.sym} 760 100 0 0 {name=l41 lab=win_late}
 C {lab_pin.sym} 840 100 0 0 {name=l42 lab=win_late_b}
 C {lab_pin.sym} 800 60 0 0 {name=l43 lab=VDD}
 C {lab_pin.sym} 800 140 0 0 {name=l44 lab=VSS}
+C {sg13g2_pr/rppd.sym} 100 -100 0 0 {name=Rwin_delay w=0.5e-6 l=24e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 12 kohm with Cwin_delay, 0.5 ns at tt} 130 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 100 -130 0 0 {name=l901 lab=win_delay1}
+C {lab_pin.sym} 100 -70 0 0 {name=l902 lab=win_rc}
+C {sg13g2_pr/cap_cmim.sym} 300 -40 0 0 {name=Cwin_delay model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
+T {54 fF} 330 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -70 0 0 {name=l903 lab=win_rc}
+C {lab_pin.sym} 300 -10 0 0 {name=l904 lab=VSS}
 T {Track gates} -100 240 0 0 0.3 0.3 {}
 T {trk falls on the rising CLK through the fast pull-down of the shifter, so it sets the sampling
 instant. trk_early_b uses the other shifter output, fast on the falling CLK, to end phi2.} -100 280 0 0 0.2 0.2 {}
@@ -94,7 +103,7 @@ C {lab_pin.sym} 400 440 0 0 {name=l54 lab=VSS}
 T {phi1e and phi1} -100 540 0 0 0.3 0.3 {}
 C {xschem/hv_nand2.sym} 0 700 0 0 {name=xphi1e_gate nwidth=4u pwidth=4u}
 T {4u pmos raise phi1e_n as trk falls at the sampling instant} -30 750 0 0 0.2 0.2 {}
-C {lab_pin.sym} -40 690 0 0 {name=l55 lab=trk_late}
+C {lab_pin.sym} -40 690 0 0 {name=l55 lab=trk}
 C {lab_pin.sym} -40 710 0 0 {name=l56 lab=phi2_off}
 C {lab_pin.sym} 40 700 0 0 {name=l57 lab=phi1e_n}
 C {lab_pin.sym} 0 660 0 0 {name=l58 lab=VDD}
@@ -338,17 +347,3 @@ C {lab_pin.sym} 3600 370 0 0 {name=l213 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3700 340 0 0 {name=Cwire12 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3700 310 0 0 {name=l214 lab=SEL_CM_B}
 C {lab_pin.sym} 3700 370 0 0 {name=l215 lab=VSS}
-T {sampling delay} 3000 1880 0 0 0.3 0.3 {}
-T {The held value lags the input by the SUM switch and the network, about 0.7 ns. This delay puts the sampling instant 0.3 to 1.5 ns after CLK, inside the window of the capture check.} 3000 1910 0 0 0.2 0.2 {}
-C {xschem/hv_inverter.sym} 3000 2000 0 0 {name=xtrack_delay nwidth=0.5u pwidth=1u nlength=2u plength=2u}
-T {2u long, for delay} 2970 2050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2960 2000 0 0 {name=l901 lab=trk}
-C {lab_pin.sym} 3040 2000 0 0 {name=l902 lab=trk_late_b}
-C {lab_pin.sym} 3000 1960 0 0 {name=l903 lab=VDD}
-C {lab_pin.sym} 3000 2040 0 0 {name=l904 lab=VSS}
-C {xschem/hv_inverter.sym} 3300 2000 0 0 {name=xtrack_late nwidth=1u pwidth=2u nlength=0.6u plength=0.5u}
-T {restores the edge} 3270 2050 0 0 0.2 0.2 {}
-C {lab_pin.sym} 3260 2000 0 0 {name=l905 lab=trk_late_b}
-C {lab_pin.sym} 3340 2000 0 0 {name=l906 lab=trk_late}
-C {lab_pin.sym} 3300 1960 0 0 {name=l907 lab=VDD}
-C {lab_pin.sym} 3300 2040 0 0 {name=l908 lab=VSS}

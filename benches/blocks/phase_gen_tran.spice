@@ -8,11 +8,13 @@
 .options method=gear reltol=1e-4 klu
 
 vvdd vdd 0 {vdd}
-vvddl vddl 0 {vddl}
-vlogic logic 0 {vddl}
+* vddl_step moves every 1.2 V source for the VDDL sensitivity run
+.param vddl_step = 0
+vvddl vddl 0 {vddl + vddl_step}
+vlogic logic 0 {vddl + vddl_step}
 
 * clock, rising edges at 10 ns + k 20 ns
-vclk clk_src 0 pulse(0 {vddl} 10n 0.1n 0.1n 9.9n 20n)
+vclk clk_src 0 pulse(0 {vddl + vddl_step} 10n 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk 50
 
 * strobes
@@ -64,7 +66,7 @@ xearly vdd_early vddl_early 0 clk win_early mode1_early mode0_early early_phi1e 
 set num_threads=1
 save clk vdd vddl phi1e phi1e_b phi2 phi2_b sel_in sel_in_b sel_rp sel_rp_b sel_rn sel_rn_b
 + sel_cm sel_cm_b early_phi1e early_phi2 xearly.trk vvdd#branch vvddl#branch
-tran 20p 345n
+tran 20p 345n 0 100p
 
 let half_vddl = v(vddl)[0]/2
 let half_vdd = v(vdd)[0]/2
@@ -206,6 +208,31 @@ if failed = 0
   echo "early_win_captures = $&early_captures"
 else
   echo "phase_gen check failed in $&failed places"
+end
+
+* CLK to PHI1E at the first capture, again with VDDL 20 mV higher
+let t_clk = -1
+let t_phi1e_fall = -1
+meas tran t_clk when v(clk)=$&half_vddl rise=5
+meas tran t_phi1e_fall when v(phi1e)=$&half_vdd fall=1
+let delay_nominal = t_phi1e_fall - t_clk
+if failed > 0 | t_clk < 0 | t_phi1e_fall < 0
+  let delay_nominal = -1
+end
+set nominal_delay = "$&delay_nominal"
+alterparam vddl_step = 0.02
+reset
+tran 20p 100n 0 100p
+let half_vddl = v(vddl)[0]/2
+let half_vdd = v(vdd)[0]/2
+let t_clk = -1
+let t_phi1e_fall = -1
+meas tran t_clk when v(clk)=$&half_vddl rise=5
+meas tran t_phi1e_fall when v(phi1e)=$&half_vdd fall=1
+let delay_high = t_phi1e_fall - t_clk
+if $nominal_delay > 0 & t_clk > 0 & t_phi1e_fall > 0
+  let vddl_ps_per_mv = abs(delay_high - $nominal_delay)*1e12/20
+  echo "clk_phi1e_vddl_ps_per_mv = $&vddl_ps_per_mv"
 end
 .endc
 
