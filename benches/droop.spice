@@ -29,12 +29,14 @@ let preset_vcmref = v(xdut.vcmref)[0]
 alterparam ic_vcm = $&preset_vcm
 alterparam ic_vcmref = $&preset_vcmref
 reset
-save clk win xdut.phi1e xdut.phi2 srcp srcn outp outn xdut.vcm
+save clk win xdut.phi1e xdut.phi2 srcp srcn outp outn xdut.vcm xdut.sump xdut.sumn
 tran 1n 10.12u 0 1n
 let vin = v(srcp) - v(srcn)
 let phi1e = v(xdut.phi1e)
 let phi2 = v(xdut.phi2)
 let vcm = v(xdut.vcm)
-write capture.raw clk win phi1e phi2 vin outp outn vcm
+let sump = v(xdut.sump)
+let sumn = v(xdut.sumn)
+write capture.raw clk win phi1e phi2 vin outp outn vcm sump sumn
 .endc
 .end

@@ -159,12 +159,12 @@ proc capture_info_line {index capture reading {extra ""}} {
     return $line
 }
 
-# The output common mode must sit on VCM at every reading up to and including
-# the first measured one. With no warm-up capture that is the first reading.
-proc capture_check_common_mode {readings first_measured} {
+# The output common mode must sit on VCM at every reading. The CMFB settles to
+# its own level over a run, so a check of the first readings alone cannot fail.
+proc capture_check_common_mode {readings} {
     global capture_common_mode_limit
     set problems {}
-    foreach reading [lrange $readings 0 $first_measured] {
+    foreach reading $readings {
         set offset [expr {[dict get $reading common_mode] - [dict get $reading vcm]}]
         if {abs($offset) > $capture_common_mode_limit} {
             lappend problems [format "at %.3f ns the output common mode is %.1f mV off vcm" \

@@ -3,14 +3,14 @@
 source [file join [file dirname [info script]] post.tcl]
 
 post_run droop {
-    set options [post_options $argv {--skip 0 --hold-us 10}]
-    lassign [post_bench_record $options] skip vdd vddl path record
+    set options [post_options $argv {--skip 0 --hold-us 10 --sum-pf 2.0}]
+    lassign [post_bench_record $options {sump sumn}] skip vdd vddl path record
     set hold [expr {[dict get $options --hold-us] * 1e-6}]
     set times [dict get $record time]
 
     # Captures
     lassign [post_captures $record $vdd $vddl] captures readings
-    capture_check_common_mode $readings $skip
+    capture_check_common_mode $readings
     set measured [post_measured $captures $skip]
     if {[llength $measured] != 1} {
         error "one capture after the $skip skipped expected, found [llength $measured]"
@@ -31,5 +31,18 @@ post_run droop {
     }
     set droop [expr {1e3 * ([capture_differential $record $end] - [dict get $reading held])}]
     set drift [expr {1e3 * ([capture_common_mode $record $end] - [dict get $reading common_mode])}]
-    post_figures [list droop_mv $droop %.4f ocm_drift_mv $drift %.3f]
+
+    # Each summing node floats on Cs in hold, so its own drift times Cs is its leakage.
+    # The OTA input and wiring add a few percent to Cs, which this leaves out.
+    set sum_farads [expr {[dict get $options --sum-pf] * 1e-12}]
+    set leaks {}
+    foreach side {sump sumn} {
+        set values [dict get $record $side]
+        set moved [expr {[wave_at $times $values $end] - [wave_at $times $values $start]}]
+        lappend leaks [expr {1e12 * $sum_farads * $moved / $hold}]
+    }
+    lassign $leaks leak_p leak_n
+    set worst [expr {max(abs($leak_p), abs($leak_n))}]
+    post_figures [list droop_mv $droop %.4f ocm_drift_mv $drift %.3f \
+                      sum_leak_p_pa $leak_p %.2f sum_leak_n_pa $leak_n %.2f sum_leak_worst_pa $worst %.2f]
 }

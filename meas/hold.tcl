@@ -11,7 +11,7 @@ post_run hold {
 
     # Captures
     lassign [post_captures $record $vdd $vddl] captures readings
-    capture_check_common_mode $readings $skip
+    capture_check_common_mode $readings
 
     # Sine fit
     set measured [post_measured $captures $skip]

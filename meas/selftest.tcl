@@ -22,7 +22,7 @@ post_run selftest {
 
     # Captures and their modes
     lassign [post_captures $record $vdd $vddl "" [list selftest_label $record $vddl]] captures readings
-    capture_check_common_mode $readings $skip
+    capture_check_common_mode $readings
     set measured [post_measured $captures $skip]
 
     # Expected levels

@@ -9,7 +9,7 @@ post_run settle {
 
     # Captures
     lassign [post_captures $record $vdd $vddl] captures readings
-    capture_check_common_mode $readings $skip
+    capture_check_common_mode $readings
     set measured [post_measured $captures $skip]
 
     # Level fit

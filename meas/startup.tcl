@@ -49,7 +49,7 @@ proc startup_time {path vdd vddl} {
     set final [dict get [lindex $readings end] held]
     set level [wave_at $times [dict get $record vin] [dict get [lindex $captures end] edge]]
     fit_require_all [fit_levels [list $level] [list $final]] $last
-    capture_check_common_mode [lrange $readings end end] 0
+    capture_check_common_mode [lrange $readings end end]
 
     # First reading from which all stay in the band
     set first $last

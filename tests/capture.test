@@ -112,25 +112,30 @@ test capture-3.1 {a glitch inside the hysteresis band is one edge} -body {
 } -result 2
 
 # Common mode
-proc common_mode_check {skip args} {
+proc common_mode_check {args} {
     set record [dict get [synthetic_record captures 4 step 0.5e-9 {*}$args] record]
     set captures [dict get [capture_find $record 3.3 1.2] captures]
-    catch {capture_check_common_mode [capture_readings $record $captures] $skip} message
+    catch {capture_check_common_mode [capture_readings $record $captures]} message
     return $message
 }
 
 test capture-4.1 {15 mV off passes} -body {
-    list [common_mode_check 2 cm_offset 0.015] [common_mode_check 2 cm_offset -0.015]
+    list [common_mode_check cm_offset 0.015] [common_mode_check cm_offset -0.015]
 } -result {{} {}}
 
 test capture-4.2 {25 mV off fails, both signs} -body {
-    list [common_mode_check 0 cm_offset 0.025] [common_mode_check 0 cm_offset -0.025]
-} -result [list "common-mode check failed:\n  at 120.000 ns the output common mode is 25.0 mV off vcm" \
-               "common-mode check failed:\n  at 120.000 ns the output common mode is -25.0 mV off vcm"]
+    list [common_mode_check cm_offset 0.025] [common_mode_check cm_offset -0.025]
+} -result [list "common-mode check failed:\n  at 120.000 ns the output common mode is 25.0 mV off vcm\n  at 200.000 ns the output common mode is 25.0 mV off vcm\n  at 280.000 ns the output common mode is 25.0 mV off vcm\n  at 360.000 ns the output common mode is 25.0 mV off vcm" \
+               "common-mode check failed:\n  at 120.000 ns the output common mode is -25.0 mV off vcm\n  at 200.000 ns the output common mode is -25.0 mV off vcm\n  at 280.000 ns the output common mode is -25.0 mV off vcm\n  at 360.000 ns the output common mode is -25.0 mV off vcm"]
 
-test capture-4.3 {drift after the first measured reading is not checked} -body {
-    # 14.4 mV at the first reading and 24 mV at the second
-    list [common_mode_check 0 cm_rate 1.2e5] [common_mode_check 1 cm_rate 1.2e5]
-} -result [list {} "common-mode check failed:\n  at 200.000 ns the output common mode is 24.0 mV off vcm"]
+test capture-4.3 {drift after the first reading fails} -body {
+    # 14.4 mV at the first reading, then 24, 33.6 and 43.2 mV
+    common_mode_check cm_rate 1.2e5
+} -result "common-mode check failed:\n  at 200.000 ns the output common mode is 24.0 mV off vcm\n  at 280.000 ns the output common mode is 33.6 mV off vcm\n  at 360.000 ns the output common mode is 43.2 mV off vcm"
+
+test capture-4.4 {last reading alone 25 mV off fails} -body {
+    list [common_mode_check cm_step {300e-9 0.025}] [common_mode_check cm_step {300e-9 -0.025}]
+} -result [list "common-mode check failed:\n  at 360.000 ns the output common mode is 25.0 mV off vcm" \
+               "common-mode check failed:\n  at 360.000 ns the output common mode is -25.0 mV off vcm"]
 
 finish_tests

@@ -44,7 +44,8 @@ test settle-1.6 {truncated raw file} -body {
 
 # Droop: 0.9 FS held 10 us
 proc droop_case {name args} {
-    return [write_case $name.raw binary captures 1 input levels levels 0.72 after 10.1e-6 step 2e-9 {*}$args]
+    return [write_case $name.raw binary captures 1 input levels levels 0.72 after 10.1e-6 step 2e-9 \
+                sum_rates {0.0 0.0} {*}$args]
 }
 
 test droop-1.1 {droop and common-mode drift} -body {
@@ -57,6 +58,17 @@ test droop-1.2 {rising output, shorter hold} -body {
     list [figure_values $result droop_mv] [figure_values $result ocm_drift_mv]
 } -result {0.1000 -0.500}
 
+test droop-1.7 {summing-node leakage, both signs and sides} -body {
+    # 2 pF at 10 V/s is 20 pA into the node, at -25 V/s 50 pA out of it
+    set result [post droop [droop_case droop_leak sum_rates {10.0 -25.0}]]
+    list [dict get $result status] [figure_values $result sum_leak_p_pa] [figure_values $result sum_leak_n_pa] \
+        [figure_values $result sum_leak_worst_pa]
+} -result {0 20.00 -50.00 50.00}
+
+test droop-1.8 {record without the summing nodes fails} -body {
+    failure [post droop [write_case droop_nosum.raw binary captures 1 input levels levels 0.72 after 10.1e-6 step 2e-9]]
+} -match glob -result {1 0 {droop: *sump*}}
+
 test droop-1.3 {record shorter than the hold fails} -body {
     failure [post droop [droop_case droop_short after 5e-6]]
 } -match glob -result {1 0 {droop: the hold of 10.000 us ends at *}}
@@ -66,7 +78,7 @@ test droop-1.4 {lost capture held at zero fails} -body {
 } -result "1 0 {droop: fit check failed:\n  capture 0 does not fit its input: residual -720.00 mV}"
 
 test droop-1.5 {two captures fail} -body {
-    failure [post droop [write_case droop_two.raw binary captures 2 input levels levels {0.72 0.72} after 10.1e-6 step 2e-9]]
+    failure [post droop [write_case droop_two.raw binary captures 2 input levels levels {0.72 0.72} after 10.1e-6 step 2e-9 sum_rates {0.0 0.0}]]
 } -result {1 0 {droop: one capture after the 0 skipped expected, found 2}}
 
 test droop-1.6 {missing phi1e fall} -body {

@@ -2,7 +2,7 @@
 
 set synthetic_defaults {
     period 20e-9 clocks 4 captures 5 rise 0.1e-9 step 0.25e-9 after 10e-9
-    vdd 3.3 vddl 1.2 vcm 1.2 cm_offset 0.0 cm_rate 0.0
+    vdd 3.3 vddl 1.2 vcm 1.2 cm_offset 0.0 cm_rate 0.0 cm_step {} sum_rates {}
     input sine amplitude 0.8 bin 25 points 32 phase 0.3 levels {}
     delay 0.3e-9 gain 1.0 offset 0.0 harmonic3 0.0
     extra {} tails {} droop_rate 0.0 tau 2e-9 tail_tau 2e-9
@@ -215,6 +215,9 @@ proc synthetic_record {args} {
             set differential [synthetic_hold $options $helds $edges $starts $capture $time]
         }
         set common [expr {$vcm + $cm_offset + $cm_rate * $time}]
+        if {[llength $cm_step] && $time >= [lindex $cm_step 0]} {
+            set common [expr {$common + [lindex $cm_step 1]}]
+        }
         lappend outp [expr {$common + $differential / 2}]
         lappend outn [expr {$common - $differential / 2}]
     }
@@ -224,6 +227,13 @@ proc synthetic_record {args} {
     dict set record outp $outp
     dict set record outn $outn
     dict set record vcm [lrepeat [llength $times] $vcm]
+
+    # Summing nodes, each moving at its own rate in V/s
+    if {[llength $sum_rates]} {
+        lassign $sum_rates rate_p rate_n
+        dict set record sump [lmap time $times {expr {$vcm + $rate_p * $time}}]
+        dict set record sumn [lmap time $times {expr {$vcm + $rate_n * $time}}]
+    }
 
     # Test mode and supplies
     if {[llength $modes]} {
