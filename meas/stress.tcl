@@ -589,14 +589,25 @@ post_run stress {
             dict set options positional {run.sp stress.raw}
         }
         set paths [post_raw_paths $options]
-        if {[llength $paths] != 2} {
-            error "usage: stress.tcl ?NETLIST RAW?, got [llength $paths] names"
+        if {[llength $paths] < 2} {
+            error "usage: stress.tcl ?NETLIST RAW ?RAW ...??, got [llength $paths] names"
         }
         set minimum [post_count $options --captures]
         set supplies {}
         if {$minimum > 0} {
             set supplies [post_supplies $options]
         }
-        post_figures [stress_judge {*}$paths $minimum $supplies]
+
+        # The capture count applies to the first record, the hold run
+        set worst {}
+        foreach raw [lrange $paths 1 end] {
+            puts "record [file tail $raw]"
+            set figures [stress_judge [lindex $paths 0] $raw $minimum $supplies]
+            if {$worst eq "" || [lindex $figures 1] < [lindex $worst 1]} {
+                set worst $figures
+            }
+            set minimum 0
+        }
+        post_figures $worst
     }
 }

@@ -176,6 +176,23 @@ test stress-4.4 {record without the phase nets} -body {
     failure [stress_hold [scratch_path base.raw] 8]
 } -result {1 0 {stress: the record lacks clk, which the capture check needs}}
 
+test stress-4.5 {the worst of several records} -body {
+    set low [stress_case two_low {{lvd 1 1.501}}]
+    set high [stress_case two_high {{lvd 1 1.4}}]
+    list [figure_values [run_post stress $::stress_netlist $high $low] rating_margin_v] \
+        [figure_values [run_post stress $::stress_netlist $low $high] rating_margin_v]
+} -result {-0.0010 -0.0010}
+
+test stress-4.6 {the capture count applies to the first record alone} -body {
+    set result [run_post stress --vdd 3.3 --vddl 1.2 --captures 8 $::stress_netlist \
+                    [scratch_path hold.raw] [scratch_path base.raw]]
+    list [dict get $result status] [figure_values $result rating_margin_v]
+} -result {0 0.4500}
+
+test stress-4.7 {a missing second record fails} -body {
+    failure [run_post stress $::stress_netlist [scratch_path base.raw] [scratch_path nothing.raw]]
+} -match glob -result {1 0 *nothing.raw*}
+
 # Save list for the deck
 test stress-3.1 {every terminal but ground, switching back to the deck's circuit} -body {
     set output [scratch_path saves.cir]
