@@ -11,13 +11,26 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists hold test tcltest signoff clean
+.PHONY: all netlists layout hold test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 HOLD_RUN := build/signoff/gushold.sim.hold/spec/hold/tt
 
 netlists: $(NETLISTS) $(SCHEMATIC_COPIES)
+
+# drawn blocks: one Magic Tcl script a cell, each writing build/layout/CELL.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+DRAWN := $(basename $(notdir $(wildcard layout/*.tcl)))
+LAYOUTS := $(DRAWN:%=build/layout/%.gds)
+
+layout: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
 # a parent netlist holds its children, so every leaf rebuilds when any schematic changes
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
@@ -36,7 +49,7 @@ hold: netlists
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: tcltest signoff

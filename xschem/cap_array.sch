@@ -10,6 +10,7 @@ C {iopin.sym} -400 -360 0 0 {name=p3 lab=BPN}
 C {iopin.sym} -400 -340 0 0 {name=p4 lab=SUMN}
 C {iopin.sym} -400 -320 0 0 {name=p5 lab=VSS}
 T {Cs = 2 pF a side: 16 units of 125 fF, top plate (PLUS) on SUM} -400 -500 0 0 0.3 0.3 {}
+T {VSS holds only the layout's ring of 28 dummy units (both plates), which LVS drops} -400 -460 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CP0 model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=SUMP}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=BPP}
@@ -108,19 +109,3 @@ C {lab_pin.sym} 1400 430 0 0 {name=l62 lab=BPN}
 C {sg13g2_pr/cap_cmim.sym} 1500 400 0 0 {name=CN15 model=cap_cmim w=9.08e-6 l=9.08e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1500 370 0 0 {name=l63 lab=SUMN}
 C {lab_pin.sym} 1500 430 0 0 {name=l64 lab=BPN}
-C {sg13g2_pr/cap_cpara.sym} 1800 0 0 0 {name=CWBP model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1800 -30 0 0 {name=l65 lab=BPP}
-C {lab_pin.sym} 1800 30 0 0 {name=l66 lab=VSS}
-T {bottom plate and wiring to BP} 1820 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1800 400 0 0 {name=CWBN model=cparasitic C=60f spiceprefix=X}
-C {lab_pin.sym} 1800 370 0 0 {name=l67 lab=BPN}
-C {lab_pin.sym} 1800 430 0 0 {name=l68 lab=VSS}
-T {bottom plate and wiring to BP} 1820 350 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 0 0 0 {name=CWSP model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 -30 0 0 {name=l69 lab=SUMP}
-C {lab_pin.sym} 2000 30 0 0 {name=l70 lab=VSS}
-T {SUM wiring} 2020 -50 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2000 400 0 0 {name=CWSN model=cparasitic C=30f spiceprefix=X}
-C {lab_pin.sym} 2000 370 0 0 {name=l71 lab=SUMN}
-C {lab_pin.sym} 2000 430 0 0 {name=l72 lab=VSS}
-T {SUM wiring} 2020 350 0 0 0.2 0.2 {}

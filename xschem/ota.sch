@@ -17,6 +17,7 @@ C {ipin.sym} -700 -520 0 0 {name=p10 lab=VBN}
 C {ipin.sym} -700 -500 0 0 {name=p11 lab=CMC}
 T {folded cascode, PMOS input} -700 -800 0 0 0.4 0.4 {}
 T {Fingers are 3.2u (tail, loads), 9.6u (pair), 6.8u (sinks), 5.76u and 5.6u (cascodes). Each bias device is one of these fingers.} -700 -760 0 0 0.2 0.2 {}
+T {No wire loads: benches of the drawn block take them from its extraction.} -700 -740 0 0 0.2 0.2 {}
 
 T {tail} -100 -600 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -500 0 0 {name=MTAIL l=1u w=64u ng=20 m=1 model=sg13_hv_pmos spiceprefix=X}
@@ -105,25 +106,3 @@ C {lab_pin.sym} 1080 -300 0 0 {name=l50 lab=VBPC}
 C {lab_pin.sym} 1120 -270 0 0 {name=l51 lab=OUTN}
 C {lab_pin.sym} 1120 -300 0 0 {name=l52 lab=VDD}
 T {same as MCASPP} 1140 -360 0 0 0.2 0.2 {}
-
-T {wiring} 700 0 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 700 100 0 0 {name=CWOP model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 700 70 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 700 130 0 0 {name=l54 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 800 100 0 0 {name=CWON model=cparasitic C=20f spiceprefix=X}
-C {lab_pin.sym} 800 70 0 0 {name=l55 lab=OUTN}
-C {lab_pin.sym} 800 130 0 0 {name=l56 lab=VSS}
-T {outputs run to CMFB and switches} 720 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 900 100 0 0 {name=CWFP model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 900 70 0 0 {name=l57 lab=foldp}
-C {lab_pin.sym} 900 130 0 0 {name=l58 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1000 100 0 0 {name=CWFN model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1000 70 0 0 {name=l59 lab=foldn}
-C {lab_pin.sym} 1000 130 0 0 {name=l60 lab=VSS}
-T {fold nodes span pair and sinks} 920 40 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 100 0 0 {name=CWIP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1100 70 0 0 {name=l61 lab=INP}
-C {lab_pin.sym} 1100 130 0 0 {name=l62 lab=VSS}
-C {sg13g2_pr/cap_cpara.sym} 1200 100 0 0 {name=CWIN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 1200 70 0 0 {name=l63 lab=INN}
-C {lab_pin.sym} 1200 130 0 0 {name=l64 lab=VSS}
