@@ -112,11 +112,6 @@ C {lab_pin.sym} 620 480 0 0 {name=l67 lab=c2n_top}
 C {lab_pin.sym} 620 450 0 0 {name=l68 lab=VSS}
 T {same as MNOP} 640 400 0 0 0.2 0.2 {}
 
-T {wiring} 1100 -600 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cpara.sym} 1100 -500 0 0 {name=CWCMC model=cparasitic C=10f spiceprefix=X}
-C {lab_pin.sym} 1100 -530 0 0 {name=l73 lab=CMC}
-C {lab_pin.sym} 1100 -470 0 0 {name=l74 lab=VSS}
-T {CMC runs to both sink pairs in the OTA} 1120 -550 0 0 0.2 0.2 {}
 T {injection dummies} 1500 -350 0 0 0.3 0.3 {}
 T {Half-width devices with drain and source on the C2 top plate, clocked in antiphase, take back the channel charge that MNRP and MNRN leave there as they open. Without them the output common mode settled about 10 mV above VCM. Dummies on CMC as well overcorrected it to 5 mV below.} 1500 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -200 0 0 {name=MDRP l=0.45u w=0.25u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

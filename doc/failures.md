@@ -45,12 +45,38 @@ most, and runs three times faster, so the transient benches use that.
 
 ## Held samples read 0 of 32 with an aperture of -0.04 ns
 The first whole-circuit hold run at tt held every sample within 0.5 mV of the input, but the fitted
-delay was -0.04 ns, outside the 0 to 4 ns window of the capture check. The SUM switch and the sampling
-network make the held value lag the input by about 0.7 ns, and phi1e fell only 0.65 ns after CLK. Two
-inverters (`xtrack_delay`, `xtrack_late`) now delay TRK before the phi1e gate, which puts CLK to phi1e at
-1.45 ns (tt), 1.00 ns (ff_m40) and 2.30 ns (ss_125), and the aperture at 0.75 ns at tt. CLK to phi2 is
-now 3.15 ns at tt and 4.90 ns at ss_125, over the phase_gen budget of 2.5 and 4 ns. Settling still
-reads 0.006 mV at ss_125, so the budget was left behind rather than the capture window.
+delay was -0.04 ns, outside the 0 to 4 ns window of the capture check. Two inverters were then added to
+the TRK path to move the aperture into the window (0.84 to 1.69 ns over the corners), which put CLK to
+phi2 over its budget and moved the held value 41 to 83 mV away from the input at the main converter's
+edge. That was the wrong fix: the window has to follow the circuit, not the other way round. The
+inverters are gone, the capture window is -1 to +4 ns, and the project's aperture row holds the
+fitted delay within 0.5 ns of CLK. The hold run at tt now reads 0.37 ns with CLK to phi2 at 2.35 ns
+(`signoff sim signoff/gushold.toml hold --corner tt` and `... phase_gen --corner tt`).
+
+## Long-channel delay inverters kicked past the rails
+The WIN delay used two inverters with 2 um channels. Their weak outputs were pushed about 1 V past
+VDD and VSS through their own gate-drain capacitance by the sharp 3.3 V edges at their inputs, which
+the stress run counted against the 3.63 V rating. The delay now sits in a poly RC (24 um rppd and a
+54 fF cap_cmim) between two ordinary inverters.
+
+## Level-shifter cascodes while VDDL is down
+The cascodes under the cross-coupled PMOS loads have their gates on VDDL. With VDD up and VDDL still
+at 0 their drains sit at VDD, which put 3.63 V across a 0.45 um gate, over the 3.3 V that a short
+channel may see. They are 0.6 um long now (48 um wide, with a 12 um thin-oxide input), which also
+makes the pull-down stronger against the loads. The CLK to phi1e delay's VDDL sensitivity at ss_m40
+fell from 2.2 to 1.3 ps/mV with that (`signoff sim signoff/gushold.toml phase_gen --corner ss_m40`).
+
+## Output common mode settled 10 mV above VCM
+The NMOS switches on the C2 top plates leave their channel charge on C2 as they open, so every refresh
+carried a few mV of error into C1 and the output common mode settled about 10 mV above VCM
+(`cmfb_tran` at tt: 9.7 mV). Half-width dummies on the C2 top plates, clocked by PHI2_B, take that
+charge back, and the error is now -0.87 mV at tt and 0.74 mV at ff_m40. Dummies on CMC as well
+overcorrected it to -4.6 mV, so only the C2 side has them.
+
+## Phase generator bench state after a rerun
+The VDDL sensitivity reruns phase_gen with VDDL 20 mV higher after `alterparam` and `reset`. The
+vectors of the first run are gone after the reset, so the first run's delay and check result are kept
+in control-block variables (`set`), not in vectors.
 
 ## Bootswitch bottom plate below VSS at turn-on
 The gate charge came out of the boost capacitor while the bottom plate floated, so the bottom plate fell
@@ -101,3 +127,27 @@ check stopped the hold bench and function_tt gave no value, which is no catch. T
 switch wired to INP, moved the output common mode by up to 150 mV and stopped the bench the same way.
 The planted fault is now INP and INN swapped at the input switches, which keeps the common mode and
 gives every held sample the wrong sign, so the fit counts none.
+
+## OTA gain bench on the extracted netlist
+`benches/blocks/ota_ac.spice` probes device internals (`@n.xota.xmtail...[vdss]`), and extracted
+devices are renumbered, so it stopped at every corner on the layout. The drawn OTA is judged by
+`benches/blocks/ota_gain.spice`, which has no device probes and prints nothing unless both output
+swing signs reach their level. `ota_ac` still runs on the schematic.
+
+## OTA fold nodes wired unequally
+In the first layout both sink rows put foldp on the end contacts, which gave foldp 86.7 fF against
+foldn 78.0 fF. The CMFB sink row now starts with the other side, and the two read 82.0 and 83.1 fF.
+
+## OTA input-pair dummies
+The quad's end dummies sit in the pair's own well, which is tied to the tail. A dummy with its p+ at
+VDD would forward-bias into that well, so the dummies are tied to the tail as well.
+
+## Summing nodes coupled by top-plate fingers
+The first array layout ran one TopMetal2 finger a side over every column, across the other side's
+plates. It extracted 66 fF between SUMP and SUMN and about 97 fF of summing-node parasitic. The units
+of one side now form blocks whose top plates are bridged plate to plate, with only two P/N crossings,
+and SUMP to SUMN is down to 5.2 fF (27.7 fF of summing-node parasitic in all, `cap_array_ac`).
+
+## MIM generator contact coverage
+`ccov` below 100 narrows the generator's TopMetal1 plate in width only, so links placed in the row gaps
+broke the 1.64 um TopMetal1 spacing (TM1.b) in 12 places. The links run in the column gaps now.
