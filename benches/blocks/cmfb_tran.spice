@@ -1,4 +1,4 @@
-* cmfb convergence: C1 starts 0.3 V off its settled charge, refreshed once every 80 ns (N = 4)
+* cmfb convergence: C1 starts 0.3 V off its settled charge, refreshed once every 80 ns (N = 4), 40 captures
 
 .include $ROOT/build/xschem/ota.spice
 .include $ROOT/build/xschem/cmfb.spice
@@ -40,15 +40,18 @@ op
 let start_vcmref = v(vcmref)
 alterparam ic_vcmref = $&start_vcmref
 reset
-tran 0.1n 1.6u
+tran 0.1n 3.2u
 let ocm = (v(outp) + v(outn))/2 - v(vcm)
 set reached = -1
 let k = 0
-while k < 20
+while k < 40
   let t = (k + 1)*80n - 1n
   meas tran ocm_k find ocm at=$&t
   let error_mv = 1e3*ocm_k
   echo "capture $&k: ocm error $&error_mv mV"
+  if k = 38
+    let previous_mv = error_mv
+  end
   if abs(error_mv) < 20
     if $reached < 0
       set reached = "$&k"
@@ -57,7 +60,9 @@ while k < 20
   let k = k + 1
 end
 let final_mv = 1e3*ocm_k
+let last_step_mv = final_mv - previous_mv
 echo "cmfb_ocm_error_mv = $&final_mv"
+echo "cmfb_last_step_mv = $&last_step_mv"
 if $reached >= 0
   echo "cmfb_captures_to_20mv = $reached"
 end
