@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit existed. Each finding below came with a concrete failing case,
 and the plan was changed before design work began. The second table holds the cases of a second
-reading of the plan, which were taken along with the first transistor build. No limit of the
+reading of the plan, which were taken along with the first transistor build, and the third the
+findings on that build itself, which were taken along with the drawn core. No limit of the
 specification was eased for any of them.
 
 Findings on the plan
@@ -24,8 +25,8 @@ Findings on the plan
        phi1e crossing by 11 to 16 mV, while a capture on the wrong CLK edge still read 32 of 32.
      - serious
      - The held values are fitted to the input from the CLK edge (delay, gain, offset). A capture counts
-       only with a delay of 0 to 4 ns, a gain within 1% and a residual within 10 mV, and hold prints the
-       fitted aperture delay.
+       only with a delay of -1 to +4 ns (0 to 4 ns until finding 15), a gain within 1% and a residual
+       within 10 mV, and hold prints the fitted aperture delay.
      - Picker tests ``fit-1.1``, ``fit-1.2``, ``fit-1.4`` and ``hold-1.1``, ``hold-2.2`` (0.3 ns delay
        counts, 10 ns shift and gain of 2 fail); the hold run at every corner.
    * - 2
@@ -160,3 +161,62 @@ Second reading of the plan
      - CAPTURE is high at the CLK rising edge that is captured and low at every other edge
        (sequencer description, timing rules).
      - The sequencer bench (pending).
+
+Review of the first transistor build
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 15
+     - Two inverters in the TRK path moved the sampling instant 0.84 to 1.69 ns after CLK to fit the
+       0 to 4 ns window of the capture check. At 49 mV/ns the held value then differs from the input at
+       the main converter's edge by 41 to 83 mV, and the 0.85 ns spread over corners is 42 mV that no
+       fixed delay can take out. The level shifter's delay moved by 2.2 ps/mV of VDDL at ss_m40.
+     - serious
+     - The inverters are gone and the capture window is -1 to +4 ns. The project's row ``aperture``
+       holds the fitted delay within 0.5 ns of CLK at every corner. The level-shifter cascodes are
+       0.6 um long and 48 um wide with a 12 um thin-oxide input, and the phase_gen bench prints the
+       CLK-to-phi1e sensitivity to VDDL.
+     - Picker tests ``fit-1.1b`` and ``hold-1.1b`` (-0.3 ns counts), ``fit-1.2``, ``hold-2.1`` (10 ns
+       shift fails), ``fit-1.4``, ``hold-2.2`` (gain of 2 fails), ``fit-1.7`` (window edges); the
+       aperture row at every corner; ``phase_gen`` in signoff/gushold.toml at every corner.
+   * - 16
+     - The common-mode check read only the readings up to the first measured capture, while the CMFB
+       drifted 8 to 13 mV above VCM over a hold run (tt, ff_m40).
+     - minor
+     - Every reading is checked against VCM +-20 mV. Half-width dummies on the C2 top plates take back
+       the charge of the VCMREF-side switches, and ``cmfb_tran`` runs 40 captures so that it reads the
+       settled error.
+     - ``capture-4.3`` (drift after the first reading fails) and ``capture-4.4`` (last reading alone
+       25 mV off fails); the ``ocm_error`` row of signoff/cmfb.toml at every corner; the common-mode
+       check in every transient bench.
+   * - 17
+     - short_mv read 0.000 mV and droop -0.009 mV at the corners, because leakage is matched side to
+       side, so neither figure showed the droop margin.
+     - minor
+     - droop prints each summing node's single-ended leakage (its drift in hold times Cs) beside the
+       droop, to compare with the 100 pA that the limit allows.
+     - ``droop-1.7`` and ``droop-1.8``; droop at every corner, 125 C.
+   * - 18
+     - The test sequence reaches the bottom plates through the reference switches, so an open boost
+       capacitor still passes it.
+     - minor
+     - The README states what the test mode covers and what it does not.
+     - README, section Test mode.
+   * - 19
+     - The stress run covered MODE 00 at ff_m40 alone, not the starts from a CMFB rail (outputs near
+       0 V for about 1 us) nor cap_cmim.
+     - serious
+     - stress steps MODE through 00, 01, 10 and 11 after power-up, and adds the starts with the CMFB
+       control at VSS and at VDD. cap_cmim is not judged, and the deck says why (the kit's process
+       specification gives only a 15 V minimum breakdown).
+     - ``stress-4.5`` to ``stress-4.7`` (worst of several records); the stress row at ff_m40, -40 and
+       125 C.
+

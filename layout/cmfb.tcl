@@ -54,16 +54,16 @@ set p_cell [switch_cell p 1.0 0.4]
 set c1 [magic::gencell_makecell sg13g2::cap_cmim w 12.86 l 12.86 doports 0]
 set c2 [magic::gencell_makecell sg13g2::cap_cmim w 8.12 l 8.12 doports 0]
 
-# The 0.25 um dummy is drawn without a ring and with its one gate contact on top,
-# because a ring's contact strip leaves no legal Metal1 round its gate via. The
-# generator centres the cell, so the channel sits 0.095 um below the origin.
-set dummy_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.25 l 0.45 nf 1 m 1 \
-    guard 0 topc 1 botc 0 viagate 0 doports 0]
+# The 0.15 um dummy is drawn without a ring and without the generator's gate
+# contact, which at this width sits within the Metal1 spacing of the source and
+# drain. Its own contact is placed higher on a poly extension.
+set dummy_cell [magic::gencell_makecell sg13g2::sg13_hv_nmos w 0.15 l 0.45 nf 1 m 1 \
+    guard 0 topc 0 botc 0 viagate 0 doports 0]
 
 # contact x from the gate centre, gate contact y from the channel centre, and the
 # y of the ring's contact strips, for each generated cell
 array set contact_x {n 0.415 dummy 0.445 p 0.39}
-array set gate_y {n 0.47 dummy 0.345 p 0.72}
+array set gate_y {n 0.47 dummy 0.44 p 0.72}
 array set ring_y {n 0.84 p 1.09}
 
 # Metal1 pad round a gate contact, and on the routed end a via up to a Metal2 pad
@@ -89,6 +89,8 @@ set track(PHI1E) -3.15
 set track(c2_top) [expr {$y_b - 1.0}]
 set track(CMC) $track(c2_top)
 set track(VCMREF) [expr {$y_b - 1.7}]
+set track(shield_a) 0.4
+set track(shield_b) [expr {$y_b - 0.45}]
 set rail(VSS_A) 1.65
 set rail(VDD) -1.65
 set rail(VSS_B) [expr {$y_b - 1.65}]
@@ -120,15 +122,16 @@ foreach {row y up} [list $row_a $y_a -1 $row_b $y_b 1] {
     foreach device $row {
         lassign $device kind x gate left right
         if {$kind eq "dummy"} {
-            # own gate via, and Metal1 grown over the small contacts (M1.d)
-            set centre [expr {$y - 0.095}]
+            # own gate contact and via, and Metal1 grown over the small contacts (M1.d)
+            set centre $y
             place $dummy_cell $x $y
-            set gate_at [expr {$centre + $gate_y(dummy) + 0.11}]
-            pair metal1 [expr {$x - 0.205}] [expr {$centre + 0.265}] [expr {$x + 0.205}] [expr {$gate_at + 0.11}]
+            set gate_at [expr {$y + $gate_y(dummy)}]
+            pair poly [expr {$x - 0.225}] [expr {$y + 0.2}] [expr {$x + 0.225}] [expr {$gate_at + 0.15}]
+            pair pc [expr {$x - 0.15}] [expr {$gate_at - 0.15}] [expr {$x + 0.15}] [expr {$gate_at + 0.15}]
             pair via1 [expr {$x - 0.1}] [expr {$gate_at - 0.1}] [expr {$x + 0.1}] [expr {$gate_at + 0.1}]
             pair metal2 [expr {$x - 0.1}] [expr {$gate_at - 0.145}] [expr {$x + 0.1}] [expr {$gate_at + 0.145}]
             foreach dx {-0.445 0.445} {
-                pair metal1 [expr {$x + $dx - 0.15}] [expr {$y - 0.35}] [expr {$x + $dx + 0.15}] [expr {$y + 0.01}]
+                pair metal1 [expr {$x + $dx - 0.15}] [expr {$y - 0.2}] [expr {$x + $dx + 0.15}] [expr {$y + 0.105}]
             }
         } else {
             set centre $y
@@ -178,6 +181,14 @@ pair metal3 -$edge [expr {$track(OUT) - 0.15}] -7.905 [expr {$track(OUT) + 0.15}
 pair metal3 -11.925 [expr {$track(c2_bottom) - 0.15}] -2.265 [expr {$track(c2_bottom) + 0.15}]
 pair metal3 -7.135 [expr {$track(c2_top) - 0.15}] -2.265 [expr {$track(c2_top) + 0.15}]
 pair metal3 -1.735 [expr {$track(c2_top) - 0.15}] 0 [expr {$track(c2_top) + 0.15}]
+
+# VSS shields on Metal3 between the clock tracks and the C2 plate and CMC tracks.
+# Without them the nearest Metal3 neighbour of c2_top is PHI1E (0.12 fF) and of
+# c2_bottom PHI2 (0.2 fF), and their edges moved the output common mode by -6 mV.
+foreach name {shield_a shield_b} {
+    pair metal3 -14.75 [expr {$track($name) - 0.15}] 0 [expr {$track($name) + 0.15}]
+    via 2 -14.6 $track($name)
+}
 
 # capacitors
 place $c1 $c1_x $c1_y
