@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists layout hold test tcltest signoff clean
+.PHONY: all netlists layout layout-png hold crossed test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -31,6 +31,17 @@ build/layout/%.gds: layout/%.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
+
+# layout pictures for the README, from the built GDS
+PYTHON_EXE ?= python3
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
+
+# crossed corners, outside CI: every block bench of crossed/crossed.toml at every crossing
+CROSSED_BENCHES := phase_gen bootswitch_ron ota_gain cmfb_tran bias_start selftest
+crossed: netlists layout
+	@for bench in $(CROSSED_BENCHES); do signoff sim crossed/crossed.toml $$bench || exit 1; done
+	signoff sim crossed/crossed.toml bias_op --schematic
 
 # a parent netlist holds its children, so every leaf rebuilds when any schematic changes
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
