@@ -151,3 +151,28 @@ and SUMP to SUMN is down to 5.2 fF (27.7 fF of summing-node parasitic in all, `c
 ## MIM generator contact coverage
 `ccov` below 100 narrows the generator's TopMetal1 plate in width only, so links placed in the row gaps
 broke the 1.64 um TopMetal1 spacing (TM1.b) in 12 places. The links run in the column gaps now.
+
+## CMFB layout rule breaks
+With a gate contact on one end only, the kit's Magic FET generator puts its guard ring inside the pSD
+spacing of the other gate end (pSD.i, pSD.j). The CMFB switches are drawn with gate contacts on both
+ends and a via on the routed one. The minimum-width injection dummies break M1.b with the generator's
+own gate contact, so they are drawn without one and the script adds a poly contact above the channel.
+
+## Drawn CMFB settled 4 mV low
+The first CMFB layout settled the output common mode about 4 mV lower than its schematic (-8.5 mV at
+tt against -4.3 mV). Removing one group of extracted parasitics at a time showed that Metal3 sidewall
+coupling from the PHI1E and PHI2 tracks onto the C2 plate tracks did most of it (-3.6 and -2.5 mV):
+the floating C2 plates turn every clock kick into charge on CMC. VSS Metal3 shields now separate the
+clock tracks from the C2 and CMC tracks, the dummies are 0.15 um (the kit's minimum), and the settled
+error is -1.67 to +0.34 mV over the corners on the extraction (`signoff run signoff/cmfb.toml`).
+
+## CMFB bench read before settling
+`cmfb_tran` first read the error after 20 captures, while it was still moving about 1 mV a capture,
+and the dummies were first sized on that reading. It runs 40 captures now and prints the last step
+(about 0.01 mV).
+
+## Droop run over its time-out with the drawn blocks
+Magic extracts every finger as a device, so the drawn OTA has 158 devices and each bootswitch about 90
+in place of 13. The droop run at ss_125 then passed its 20-minute limit. The benches keep the default
+30 minutes and the configuration doubles every time-out. Merging parallel fingers in a project
+extraction would win the time back and is not done.
