@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists layout layout-png hold crossed test tcltest signoff clean
+.PHONY: all netlists layout pex layout-png hold crossed test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -32,6 +32,17 @@ build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "magic wrote no $@"; exit 1; }
 
+# Extractions for the whole-circuit benches: signoff's own netlist of each drawn block with its
+# parallel fingers merged, which keeps every capacitance and cuts the device count about eightfold
+PEX := $(DRAWN:%=build/pex/%.spice)
+
+pex: $(PEX)
+
+build/pex/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml scripts/merge_fingers.tcl
+	@mkdir -p build/pex
+	signoff extract signoff/$*.toml $* >build/pex/$*.log 2>&1 || { tail -20 build/pex/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl build/extracted/$*.spice $@
+
 # layout pictures for the README, from the built GDS
 PYTHON_EXE ?= python3
 layout-png: layout
@@ -39,7 +50,7 @@ layout-png: layout
 
 # crossed corners, outside CI: every block bench of crossed/crossed.toml at every crossing
 CROSSED_BENCHES := phase_gen bootswitch_ron ota_gain cmfb_tran bias_start selftest
-crossed: netlists layout
+crossed: netlists layout pex
 	@for bench in $(CROSSED_BENCHES); do signoff sim crossed/crossed.toml $$bench || exit 1; done
 	signoff sim crossed/crossed.toml bias_op --schematic
 
@@ -53,14 +64,14 @@ $(SCHEMATIC_COPIES) &: $(NETLISTS) scripts/schematic_copies.tcl
 	tclsh scripts/schematic_copies.tcl build/schematic $(NETLISTS)
 
 # main job: the hold bench at tt, with its plot
-hold: netlists
+hold: netlists layout pex
 	signoff sim signoff/gushold.toml hold --corner tt
 	tclsh meas/plot_hold.tcl $(HOLD_RUN)/held.txt doc/hold.png
 
 tcltest:
 	tclsh tests/all.tcl
 
-signoff: netlists layout
+signoff: netlists layout pex
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: tcltest signoff
