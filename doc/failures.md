@@ -112,6 +112,17 @@ The level-shifter cascodes (24/0.45 um) see |Vgd| 3.63 V while VDD is up and VDD
 3.3 V allowed under 0.6 um. The bootswitch puts up to 3.80 V across Mdrive_n, Mground and Mrelease_p for
 0.3 to 0.6 ns at each turn-on at ff_m40. These are still open (stress on the pending list).
 
+The second attempt replaced the delay inverters by a poly RC and lengthened the level-shifter
+cascodes to 0.6 um, and the stress run now also covers every MODE and the starts from either CMFB
+rail. At ff_m40 and -40 C it read -0.76 V (`signoff sim signoff/gushold.toml stress --corner ff_m40
+--at temp=-40`). The wider run found two more kinds of overstress. In the rail starts the outputs sit
+near a rail, and the charge moved through C2 and Cs kicks the C2 top plates about 0.4 V below VSS and
+the bottom plates about 0.3 V above VDD until a junction clamps them, which puts 3.9 to 4.1 V across the
+0.45 um nmos of the CMFB and of sample_switches. In normal operation the inner nodes of phase_gen's
+series stacks (NAND3 and NOR2) and the output of a NAND2 fed by two sharp driver edges are kicked past
+a rail the same way, up to 4.17 V |Vds|. The kicks clamped by junctions are not rated by the kit, so
+they count against the 3.63 V rule.
+
 ## Test-mode readback short at the slow corners
 The first corner run of selftest read a gain error of -0.57% at ss_m40, and at ss_125 the shorted input
 held -71 mV, so the capture check failed there. The bottom plates settle to their reference through Cs
