@@ -22,7 +22,8 @@ ren_b en_b_src en_b 50
 
 * sampling capacitors, top plates held at the common mode
 vcm cm 0 1.2
-xcsp outp cm cap_cmim w=36.5u l=36.5u
+vsense outp outp_cap 0
+xcsp outp_cap cm cap_cmim w=36.5u l=36.5u
 xcsn outn cm cap_cmim w=36.5u l=36.5u
 
 xdutp vdd 0 inp outp en en_b bootswitch
@@ -32,11 +33,11 @@ xdutn vdd 0 inn outn en en_b bootswitch
 
 .control
 set num_threads=1
-save inp inn outp outn
+save inp inn outp outn vsense#branch
 tran 0.1n 317.2n 0 20p
 
 * two whole periods at the end, 2048 points
-linearize v(outp) v(outn) v(inp) v(inn)
+linearize v(outp) v(outn) v(inp) v(inn) vsense#branch
 let points = length(time)
 let first = points - 2048
 let last = points - 1
@@ -61,11 +62,19 @@ let h3_in = sqrt(mean(in_diff*cos(3*omega*t))^2 + mean(in_diff*sin(3*omega*t))^2
 let hd3_in_db = 20*log10(h3_in/h1_in)
 let amplitude_v = 2*h1
 
+* on-resistance of the P side for information, from the fundamental of its voltage and current
+let v_switch = v(inp)[first, last] - v(outp)[first, last]
+let i_switch = vsense#branch[first, last]
+let v1 = sqrt(mean(v_switch*cos(omega*t))^2 + mean(v_switch*sin(omega*t))^2)
+let i1 = sqrt(mean(i_switch*cos(omega*t))^2 + mean(i_switch*sin(omega*t))^2)
+let ron_ohm = v1/i1
+
 if abs(check_db + 80) < 0.05 & amplitude_v > 0.7
   echo "hd3_dbc = $&hd3_db"
   echo "hd2_dbc = $&hd2_db"
   echo "hd3_input_dbc = $&hd3_in_db"
   echo "amplitude_v = $&amplitude_v"
+  echo "ron_ohm = $&ron_ohm"
 else
   echo "bootswitch_hd3: DFT check read $&check_db dB, amplitude $&amplitude_v V"
 end

@@ -1,4 +1,4 @@
-* bootswitch turn-on and turn-off at N = 4, device voltages at the input extremes, hold feedthrough
+* bootswitch turn-on and turn-off at N = 4, device voltages against the rating, hold feedthrough
 
 .include $ROOT/build/xschem/bootswitch.spice
 
@@ -7,13 +7,24 @@
 .param fin = 9.765625e6
 vvdd vdd 0 {vdd}
 
-* four tracks of 10 ns, 80 ns apart, then a long hold for the feedthrough
-ven en_src 0 pwl(0 0 10n 0 10.2n {vdd} 20n {vdd} 20.2n 0 90n 0 90.2n {vdd} 100n {vdd} 100.2n 0
-+ 170n 0 170.2n {vdd} 180n {vdd} 180.2n 0 250n 0 250.2n {vdd} 260n {vdd} 260.2n 0)
-ven_b en_b_src 0 pwl(0 {vdd} 10n {vdd} 10.2n 0 20n 0 20.2n {vdd} 90n {vdd} 90.2n 0 100n 0 100.2n {vdd}
-+ 170n {vdd} 170.2n 0 180n 0 180.2n {vdd} 250n {vdd} 250.2n 0 260n 0 260.2n {vdd})
-ren en_src en 50
-ren_b en_b_src en_b 50
+* EN and EN_B as phase_gen drives them at ff_m40, edges a little faster (EN 0.2 ns, EN_B 0.15 ns
+* from rail to rail) and EN_B 0.04 ns behind EN at mid-swing. The sources are ideal so that the
+* figures below belong to the bootswitch; the overshoot of phase_gen's own drivers is not in them.
+.param t_en = 0.2n
+.param t_en_b = 0.15n
+.param lag = '0.04n + t_en/2 - t_en_b/2'
+.param t1 = 10n
+.param t2 = 90n
+.param t3 = 170n
+.param t4 = 250n
+ven en 0 pwl(0 0 {t1} 0 {t1+t_en} {vdd} {t1+10n} {vdd} {t1+10n+t_en} 0
++ {t2} 0 {t2+t_en} {vdd} {t2+10n} {vdd} {t2+10n+t_en} 0
++ {t3} 0 {t3+t_en} {vdd} {t3+10n} {vdd} {t3+10n+t_en} 0
++ {t4} 0 {t4+t_en} {vdd} {t4+10n} {vdd} {t4+10n+t_en} 0)
+ven_b en_b 0 pwl(0 {vdd} {t1+lag} {vdd} {t1+lag+t_en_b} 0 {t1+lag+10n} 0 {t1+lag+10n+t_en_b} {vdd}
++ {t2+lag} {vdd} {t2+lag+t_en_b} 0 {t2+lag+10n} 0 {t2+lag+10n+t_en_b} {vdd}
++ {t3+lag} {vdd} {t3+lag+t_en_b} 0 {t3+lag+10n} 0 {t3+lag+10n+t_en_b} {vdd}
++ {t4+lag} {vdd} {t4+lag+t_en_b} 0 {t4+lag+10n} 0 {t4+lag+10n+t_en_b} {vdd})
 
 * differential sine, 25 ohm a side, into 2 pF a side
 vsrcp srcp 0 sin(1.2 0.4 {fin} 0 0 0)
@@ -69,7 +80,7 @@ foreach k 1 2 3 4
   let turn_off = larger(turn_off, t_off)
 end
 
-* charge that EN and EN_B draw at the first track, as a capacitance for each of the two switches
+* charge that EN and EN_B draw at the first track, as a capacitance for each of the four switches
 let q_en = -1
 let q_en_b = -1
 meas tran q_en integ ven#branch from=9.9n to=14n
@@ -77,11 +88,12 @@ meas tran q_en_b integ ven_b#branch from=9.9n to=14n
 let c_en = -q_en/v(vdd)[0]/4
 let c_en_b = q_en_b/v(vdd)[0]/4
 
-* worst |Vgs|, |Vgd| and |Vds| over every device of the extreme-input switches
-set devices = ( Mswitch Mbottom Mcharge Mtop Mdrive_n Mdrive_p Mprotect Mdischarge Mground Mrelease_n Mrelease_p )
-set drains = ( in gate top gate drive drive gate clamp bottom release release )
-set gates = ( gate gate gate drive en en vdd en_b release clamp clamp )
-set sources = ( out bottom vdd top bottom vdd clamp vss vss vss vdd )
+* worst |Vgs|, |Vgd| and |Vds| over every device of all four switches
+* The lists follow the schematic, device by device, as drain, gate and source.
+set devices = ( Mswitch Mcharge Mground Mtop Mtop_cascode Mbottom Mtie Mdrive_p Mdrive_cascode Mdrive_en Mdrive_n Mprecharge Mprotect Mdischarge Mrelease_up Mrelease_down )
+set drains = ( in top bottom mid gate in drive drive drive dmid dlow vdd gate clamp en_b release )
+set gates = ( gate mid release drive bottom gate mid en vdd en gate en vdd en_b en_b clamp )
+set sources = ( out vdd vss top mid bottom top vdd dmid dlow bottom clamp clamp vss release vss )
 let worst_vgs = 0
 let worst_vgd = 0
 let worst_vds = 0
@@ -92,33 +104,47 @@ let node_vdd = v(vdd)
 let node_vss = 0*v(vdd)
 let node_en = v(en)
 let node_en_b = v(en_b)
-foreach side high low
-  let node_in = v(in_$side)
-  let node_out = v(out_$side)
-  foreach n gate top bottom drive clamp release
+set sides = ( high low dutp dutn )
+set inputs = ( in_high in_low inp inn )
+set outputs = ( out_high out_low outp outn )
+foreach j 1 2 3 4
+  * the two switches on DC inputs first: their figure holds the edges alone
+  if $j = 3
+    let worst_dc = larger(worst_vgs, larger(worst_vgd, worst_vds))
+  end
+  set side = $sides[$j]
+  let node_in = v($inputs[$j])
+  let node_out = v($outputs[$j])
+  foreach n gate top bottom mid drive dmid dlow clamp release
     let node_$n = v(x{$side}.$n)
   end
-  foreach k 1 2 3 4 5 6 7 8 9 10 11
+  foreach k 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     set d = $drains[$k]
     set g = $gates[$k]
     set s = $sources[$k]
     let peak = vecmax(abs(node_$g - node_$s))
     if peak > worst_vgs
       let worst_vgs = peak
-      set worst_vgs_at = "$devices[$k] ($side input)"
+      set worst_vgs_at = "$devices[$k] of x$side"
     end
     let peak = vecmax(abs(node_$g - node_$d))
     if peak > worst_vgd
       let worst_vgd = peak
-      set worst_vgd_at = "$devices[$k] ($side input)"
+      set worst_vgd_at = "$devices[$k] of x$side"
     end
     let peak = vecmax(abs(node_$d - node_$s))
     if peak > worst_vds
       let worst_vds = peak
-      set worst_vds_at = "$devices[$k] ($side input)"
+      set worst_vds_at = "$devices[$k] of x$side"
     end
   end
 end
+* the kit's 3.63 V for every sg13_hv terminal pair, transients included, margins to 1 uV
+* On the sine inputs the moving input pulls the gate and clamp of the held switch a
+* fraction of a millivolt below VSS through the switch overlap, which the DC inputs do not.
+let worst_v = larger(worst_vgs, larger(worst_vgd, worst_vds))
+let margin_mv = floor((3.63 - worst_v)*1e6 + 0.5)/1000
+let margin_dc_mv = floor((3.63 - worst_dc)*1e6 + 0.5)/1000
 let gate_max = vecmax(v(xhigh.gate))
 
 if failed = 0 & q_en < 0 & q_en_b > 0
@@ -135,6 +161,9 @@ if failed = 0 & q_en < 0 & q_en_b > 0
   echo "worst_vgs_v = $&worst_vgs"
   echo "worst_vgd_v = $&worst_vgd"
   echo "worst_vds_v = $&worst_vds"
+  echo "worst_v = $&worst_v"
+  echo "rating_margin_mv = $&margin_mv"
+  echo "rating_margin_dc_inputs_mv = $&margin_dc_mv"
   echo "worst Vgs at $worst_vgs_at, Vgd at $worst_vgd_at, Vds at $worst_vds_at"
 else
   echo "bootswitch_tran: $&failed measures failed"
