@@ -187,3 +187,25 @@ Magic extracts every finger as a device, so the drawn OTA has 158 devices and ea
 in place of 13. The droop run at ss_125 then passed its 20-minute limit. The benches keep the default
 30 minutes and the configuration doubles every time-out. Merging parallel fingers in a project
 extraction would win the time back and is not done.
+
+## Bootswitch overshoot at turn-on
+At ff, 3.63 V and -40 C the bootswitch put 3.80 V across Mdrive_n (|Vgs|) and Mground (|Vgd|) at each
+turn-on. Mtop drew the gate charge out of the boost capacitor while Mground still held the bottom
+plate, so the bottom plate fell 0.175 V below VSS. Smaller kicks of 3.70 to 3.77 V came from the EN
+edge on the drive node, from Mdischarge pulling the gate below VSS, and from the clamp edge on the
+release inverter. Mprecharge now lifts the gate to VDD - Vth first, the drive pull-down is a cascoded
+stack gated by the switch gate and cut by a small EN device, Mtop has a cascode whose gate rides on the
+bottom plate, and the release node rests at EN_B - Vth from an nmos diode. The block transient shows
+no edge over 3.63 V at -40 and 125 C; the switches driven by a sine still reach 3.6302 to 3.6304 V,
+because the moving input pulls the held gate a fraction of a mV below VSS through the switch overlap
+(`benches/blocks/bootswitch_tran.spice`).
+
+## Bootswitch HD3 at ss_125 with a floating gate
+With Mdrive_n gated from the clamp node, which floats in track, the bottom plate moved the clamp by
+200 mV and Mprotect's leakage modulated the gate, so tracking HD3 fell to -106 dBc at ss_125. Gating
+Mdrive_n from the switch gate brought it back to -124.6 dBc.
+
+## Bootswitch precharge against its EN driver
+A 16 to 32 um precharge device tripled the EN load, and in a driver model EN_B fell before EN rose.
+The precharge is 8 um. The EN and EN_B loads still grew (23 and 38 fF extracted, from 9.3 and 25 fF),
+which the whole-circuit runs carry.
