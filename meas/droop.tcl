@@ -32,13 +32,17 @@ post_run droop {
     set droop [expr {1e3 * ([capture_differential $record $end] - [dict get $reading held])}]
     set drift [expr {1e3 * ([capture_common_mode $record $end] - [dict get $reading common_mode])}]
 
-    # Each summing node floats on Cs in hold, so its own drift times Cs is its leakage.
-    # The OTA input and wiring add a few percent to Cs, which this leaves out.
+    # Each summing node floats on Cs in hold, with its bottom plate on its own output, so the
+    # change of the voltage across Cs times Cs is the node's leakage. The common mode that the CMFB
+    # moves shifts both plates alike and drops out. The OTA input and wiring add a few percent to
+    # Cs, which this leaves out.
     set sum_farads [expr {[dict get $options --sum-pf] * 1e-12}]
     set leaks {}
-    foreach side {sump sumn} {
+    foreach side {sump sumn} output {outp outn} {
         set values [dict get $record $side]
-        set moved [expr {[wave_at $times $values $end] - [wave_at $times $values $start]}]
+        set plate [dict get $record $output]
+        set moved [expr {[wave_at $times $values $end] - [wave_at $times $values $start]
+                         - [wave_at $times $plate $end] + [wave_at $times $plate $start]}]
         lappend leaks [expr {1e12 * $sum_farads * $moved / $hold}]
     }
     lassign $leaks leak_p leak_n

@@ -65,6 +65,13 @@ test droop-1.7 {summing-node leakage, both signs and sides} -body {
         [figure_values $result sum_leak_worst_pa]
 } -result {0 20.00 -50.00 50.00}
 
+test droop-1.7b {common-mode drift of output and summing node is no leakage} -body {
+    # both outputs and both summing nodes rise at 100 V/s
+    set result [post droop [droop_case droop_common cm_rate 100.0 sum_rates {100.0 100.0}]]
+    list [dict get $result status] [near [figure_values $result sum_leak_p_pa] 0.0 0.01] \
+        [near [figure_values $result sum_leak_n_pa] 0.0 0.01]
+} -result {0 1 1}
+
 test droop-1.8 {record without the summing nodes fails} -body {
     failure [post droop [write_case droop_nosum.raw binary captures 1 input levels levels 0.72 after 10.1e-6 step 2e-9]]
 } -match glob -result {1 0 {droop: *sump*}}
