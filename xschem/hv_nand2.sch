@@ -16,6 +16,7 @@ C {lab_pin.sym} -80 -150 0 0 {name=l2 lab=VDD}
 C {lab_pin.sym} -80 -120 0 0 {name=l3 lab=VDD}
 C {lab_pin.sym} -80 -90 0 0 {name=l4 lab=Y}
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -120 0 0 {name=M2 l=0.5u w='pwidth' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {sized by the instance} 140 -160 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 -120 0 0 {name=l5 lab=B}
 C {lab_pin.sym} 120 -150 0 0 {name=l6 lab=VDD}
 C {lab_pin.sym} 120 -120 0 0 {name=l7 lab=VDD}
@@ -27,14 +28,8 @@ C {lab_pin.sym} 20 -30 0 0 {name=l10 lab=Y}
 C {lab_pin.sym} 20 0 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} 20 30 0 0 {name=l12 lab=stack}
 C {sg13g2_pr/sg13_hv_nmos.sym} 0 100 0 0 {name=M4 l=0.6u w='nwidth' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sized by the instance} 40 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} -20 100 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 20 70 0 0 {name=l14 lab=stack}
 C {lab_pin.sym} 20 100 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 130 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 40 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
-T {Keeper. With B low the stack would float, and an edge on A
-would kick it past a rail until a junction clamps it.} 340 0 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 40 0 0 {name=l17 lab=B}
-C {lab_pin.sym} 320 10 0 0 {name=l18 lab=VDD}
-C {lab_pin.sym} 320 40 0 0 {name=l19 lab=VDD}
-C {lab_pin.sym} 320 70 0 0 {name=l20 lab=stack}

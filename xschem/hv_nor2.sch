@@ -22,19 +22,14 @@ C {lab_pin.sym} 20 -130 0 0 {name=l6 lab=stack}
 C {lab_pin.sym} 20 -100 0 0 {name=l7 lab=VDD}
 C {lab_pin.sym} 20 -70 0 0 {name=l8 lab=Y}
 C {sg13g2_pr/sg13_hv_nmos.sym} -100 20 0 0 {name=M3 l=0.6u w='nwidth' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sized by the instance} -60 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} -120 20 0 0 {name=l9 lab=A}
 C {lab_pin.sym} -80 -10 0 0 {name=l10 lab=Y}
 C {lab_pin.sym} -80 20 0 0 {name=l11 lab=VSS}
 C {lab_pin.sym} -80 50 0 0 {name=l12 lab=VSS}
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 20 0 0 {name=M4 l=0.6u w='nwidth' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {sized by the instance} 140 -20 0 0 0.2 0.2 {}
 C {lab_pin.sym} 80 20 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 120 -10 0 0 {name=l14 lab=Y}
 C {lab_pin.sym} 120 20 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 50 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 -150 0 0 {name=M5 l=0.6u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-T {Keeper. With B high the stack would float, and an edge on A
-would kick it past a rail until a junction clamps it.} 340 -190 0 0 0.2 0.2 {}
-C {lab_pin.sym} 280 -150 0 0 {name=l17 lab=B}
-C {lab_pin.sym} 320 -180 0 0 {name=l18 lab=stack}
-C {lab_pin.sym} 320 -150 0 0 {name=l19 lab=VSS}
-C {lab_pin.sym} 320 -120 0 0 {name=l20 lab=VSS}

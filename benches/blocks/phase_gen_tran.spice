@@ -65,7 +65,7 @@ xearly vdd_early vddl_early 0 clk win_early mode1_early mode0_early early_phi1e 
 .control
 set num_threads=1
 save clk vdd vddl phi1e phi1e_b phi2 phi2_b sel_in sel_in_b sel_rp sel_rp_b sel_rn sel_rn_b
-+ sel_cm sel_cm_b early_phi1e early_phi2 xearly.trk_early_b vvdd#branch vvddl#branch
++ sel_cm sel_cm_b early_phi1e early_phi2 xearly.trk vvdd#branch vvddl#branch
 tran 20p 345n 0 100p
 
 let half_vddl = v(vddl)[0]/2
@@ -127,8 +127,7 @@ foreach c 1 2 3 4
 end
 
 * rising crossings of each net: four captures, one select pulse in each mode, four early ones
-* (trk_early_b is TRK inverted, so it rises once at the end of each track)
-set counted = ( phi1e phi2 sel_in sel_rp sel_rn sel_cm xearly.trk_early_b early_phi1e early_phi2 )
+set counted = ( phi1e phi2 sel_in sel_rp sel_rn sel_cm xearly.trk early_phi1e early_phi2 )
 set expected = ( 4 4 1 1 1 1 4 4 4 )
 let points = length(time)
 let early_ok = 1
@@ -153,10 +152,10 @@ foreach k 1 2 3 4
   let t_up = -1
   let t_down = -1
   let t_phi1e = -1
-  meas tran t_up when v(xearly.trk_early_b)=$&half_vdd fall=$k
-  meas tran t_down when v(xearly.trk_early_b)=$&half_vdd rise=$k
+  meas tran t_up when v(xearly.trk)=$&half_vdd rise=$k
+  meas tran t_down when v(xearly.trk)=$&half_vdd fall=$k
   meas tran t_phi1e when v(early_phi1e)=$&half_vdd fall=$k
-  if t_down - t_up > 5e-9 & t_phi1e - t_up > 5e-9
+  if t_down - t_up > 5e-9 & t_phi1e > t_down
     let early_captures = early_captures + 1
   end
 end
