@@ -209,3 +209,20 @@ Mdrive_n from the switch gate brought it back to -124.6 dBc.
 A 16 to 32 um precharge device tripled the EN load, and in a driver model EN_B fell before EN rose.
 The precharge is 8 um. The EN and EN_B loads still grew (23 and 38 fF extracted, from 9.3 and 25 fF),
 which the whole-circuit runs carry.
+
+## Rebuilt clock path raised phi1e during power-up
+A rebuilt phase generator (a dedicated clock shifter and faster gates) cut CLK to phi1e to 0.25 to
+0.53 ns over the corners, moved the fitted aperture to -0.06 to +0.07 ns and its VDDL sensitivity to
+0.08 to 0.20 ps/mV. In the clean-clone run of commit 5de8994 it failed elsewhere, so it was taken
+back out: at ss_125 with VDDL 1.08 V its power-up left phi1e high from 50 ns until WIN first rose, so
+the first capture window held two phi1e falls (startup), and at ss_m40 the whole circuit's first
+operating point failed (selftest, and startup with VDDL 1.32 V). The RC-delayed version of the first
+repair is back in place until the rebuilt one starts cleanly.
+
+## Common mode after a start from the VDD rail
+With the control node preset to VDD the outputs start near 0 V, the array's charge drags VCM down to
+about 0.6 V, and the common mode then follows the CMFB at 29% a capture and VCM through the 50 kohm
+divider into 5 pF. In the clean-clone run of commit 5de8994 the last reading of that start at
+ff_m40 (2420 ns) was still 25 mV below VCM, against the 20 mV that the startup bench allows. The first
+build passed the same check with its CMFB settling about 6 mV high, which the injection dummies have
+since removed.
