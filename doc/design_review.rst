@@ -183,7 +183,9 @@ Review of the first transistor build
      - The inverters are gone and the capture window is -1 to +4 ns. The project's row ``aperture``
        holds the fitted delay within 0.5 ns of CLK at every corner. The level-shifter cascodes are
        0.6 um long and 48 um wide with a 12 um thin-oxide input, and the phase_gen bench prints the
-       CLK-to-phi1e sensitivity to VDDL.
+       CLK-to-phi1e sensitivity to VDDL: 1.3 ps/mV at ss_m40, still over the 0.5 ps/mV aim. A
+       rebuilt clock path reached 0.08 to 0.20 ps/mV but failed at power-up and was taken out
+       (``doc/failures.md``).
      - Picker tests ``fit-1.1b`` and ``hold-1.1b`` (-0.3 ns counts), ``fit-1.2``, ``hold-2.1`` (10 ns
        shift fails), ``fit-1.4``, ``hold-2.2`` (gain of 2 fails), ``fit-1.7`` (window edges); the
        aperture row at every corner; ``phase_gen`` in signoff/gushold.toml at every corner.

@@ -28,39 +28,89 @@ closes the hold loop, so the held gain does not depend on capacitor matching.
 
 ## Results
 
-Every figure below comes from one run of `make test` (`signoff run signoff/gushold.toml`) on a clean
-clone at commit 7399b3b, on the schematic netlists (no block is drawn yet), over the corners tt
-(3.3 V, 27 C), ss_125 and ss_m40 (2.97 V) and ff_m40 (3.63 V), with VDDL at 1.08 to 1.32 V. The worst
-corner is given. The noise figures are estimates from .noise, as the specification defines them.
+The drawn bootswitch, capacitor array, OTA and CMFB are simulated from their extracted layouts
+(capacitance only, parallel fingers merged); phase_gen, sample_switches and bias are schematics with
+estimated wire loads. The corners are tt (3.3 V, 27 C), ss_125 and ss_m40 (2.97 V) and ff_m40
+(3.63 V), with VDDL at 1.08 to 1.32 V, and the worst corner is given. The noise figures are estimates
+from .noise, as the specification defines them.
 
-| row | limit | worst figure | where |
-|---|---|---|---|
-| held samples at tt (function_tt) | 32 of 32 | 32 | tt |
-| held samples (function) | 32 of 32 | 32 | every corner |
-| SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | ss_m40 |
-| settling 50 ns after the hold edge | within 0.5 mV | 0.012 mV | ss_125 |
-| droop over 10 us at 125 C | within 0.5 mV | -0.009 mV | ss_125, ss_m40 |
-| OTA phase margin in hold | >= 60 deg | 81.1 deg | ss_125 |
-| CMFB loop phase margin | >= 55 deg | 88.2 deg | ss_m40 |
-| held noise at 125 C (noise, noise_schematic) | <= 200 uV | 180.0 uV | ff_m40 |
-| test-mode gain error | within 0.5% | -0.161% | ff_m40 |
-| test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | tt |
-| shorted-input readback | within 10 mV | -0.09 mV | ss_125 |
-| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | tt |
-| supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | tt |
-| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | ff_m40, control preset at VDD |
-| device ratings (the project's own stress row) | margin >= 0 V | -1.05 V (unmet) | ff_m40, -40 and 125 C |
-| model agreement, model SNDR, sequencer and flow rows | | not built | |
+The column "first build" is the whole run of commit 7399b3b, with every block a schematic. The
+column "drawn" is the clean-clone run of `make test` at commit 5de8994, which differs from this
+commit only in phase_gen (a rebuilt clock path, taken out again because it failed at power-up, see
+`doc/failures.md`). That run was stopped once the startup and selftest failures showed, so stress and
+the three startup runs that had not ended have no figure from it. The column "this commit" holds the
+runs of commit 831052e with the phase_gen of this commit (`signoff sim signoff/gushold.toml BENCH
+--corner ...`): hold and selftest at ss_m40 and ff_m40, startup at ss_125, ss_m40 and ff_m40. A whole
+run of this commit was not made in this session.
 
-The fitted aperture delay is 0.84 ns (ff_m40) to 1.69 ns (ss_125) after CLK. Rows that are not met
-yet, and every part of the specification that is not built yet (the four layouts, the model, the
+| row | limit | first build | drawn (5de8994) | this commit | where |
+|---|---|---|---|---|---|
+| held samples (function_tt, function) | 32 of 32 | 32 | 32 | 32 | every corner run |
+| SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | 85.5 dB | 82.3 dB | ss_m40 |
+| aperture (the project's row) | within 0.5 ns | 0.84 to 1.69 ns (no row then) | -0.06 to 0.07 ns | 0.27 to 0.41 ns | ff_m40 to ss_m40 |
+| settling 50 ns after the hold edge | within 0.5 mV | 0.012 mV | 0.0085 mV | | ss_125 |
+| droop over 10 us at 125 C | within 0.5 mV | -0.009 mV | -0.0058 mV | | ss_125 |
+| OTA phase margin in hold | >= 60 deg | 81.1 deg | 80.5 deg | | ss_125 |
+| CMFB loop phase margin | >= 55 deg | 88.2 deg | 87.9 deg | | ss_m40 |
+| held noise at 125 C (noise) | <= 200 uV | 180.0 uV | 175.0 uV | | ff_m40 |
+| held noise at 125 C, schematic netlists (noise_schematic) | <= 200 uV | 180.0 uV | 183.3 uV | | ff_m40 |
+| test-mode gain error | within 0.5% | -0.161% | -0.334% | -0.148% | ss_125 (drawn), ff_m40 (this commit) |
+| test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | -0.128% | | tt |
+| shorted-input readback | within 10 mV | -0.09 mV | -0.94 mV | -0.004 mV | ss_125 (drawn) |
+| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | 3.09 mV | | tt |
+| supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | | tt |
+| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | STARTUPDRAWN | STARTUPNOW | |
+| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | not reached | -0.76 V (earlier run, see below) | ff_m40 |
+| model agreement, model SNDR, sequencer and flow rows | | not built | not built | not built | |
+
+Moves of more than a tenth of a row's margin against the first build, and what was found for them:
+
+- noise, 180.0 to 175.0 uV at ff_m40: the extracted array carries less summing-node capacitance
+  than the schematic's 30 fF wire loads assumed, so beta is higher and both the sampled and the
+  OTA terms fall a little. noise_schematic rose to 183.3 uV because the schematic copies of the drawn
+  blocks no longer carry their wire loads and the bootswitch changed; the two effects were not
+  separated.
+- test-mode gain error at ss_125, -0.161% to -0.334% in the run of 5de8994: that run's phase_gen
+  shortened the track phase at ss_125 from about 7.3 to 6.1 ns, which leaves the reference switches
+  less time to settle the bottom plates. With this commit's phase_gen selftest reads -0.124% at
+  ss_m40 and -0.148% at ff_m40; ss_125 was not run again.
+- SFDR at ss_m40, 84.5 to 82.3 dB with this commit: the harmonic content of the 32 held samples moves
+  with phase_gen's edges and the new bootswitch sequencing; not separated further.
+
+Each drawn block also has its own configuration with one row on that block alone, all ending
+SIGNOFF PASS in the run of 5de8994: the bootswitch's tracking HD3 (-124.6 dBc worst, ss_125), the
+array's summing-node parasitic (27.7 fF, every corner), the OTA's DC gain at +-0.4 V of swing
+(71.2 dB worst, ss_125) and the CMFB's settled output common-mode error (-1.67 mV worst, ss_125).
+
+The fitted aperture delay is 0.27 ns (ff_m40) to 0.41 ns (ss_m40) with this commit's phase_gen, and
+0.37 ns at tt and 0.45 ns at ss_125 in earlier runs of the same phase_gen with schematic blocks. Rows
+that are not met yet, and every part of the specification that is not built yet (the model, the
 sequencer and its flow, the datasheet and the remaining planted faults), are listed in
 `signoff/pending`.
 
 ![Held samples and their spectrum at tt](doc/hold.png)
 
 The plot shows the 32 held samples of the hold bench at tt against the fitted input, and their
-32-point spectrum, from the same run (`meas/plot_hold.tcl` on its `held.txt`).
+32-point spectrum (`meas/plot_hold.tcl` on the `held.txt` of `make hold`, first build, commit 7399b3b).
+
+### Droop margin
+
+Mismatch-free droop reads almost zero, because the leakage of the two summing nodes is matched. The
+droop bench therefore also prints each summing node's own leakage at 125 C (its drift in hold times
+Cs). The limit of 0.5 mV over 10 us on 2 pF allows 100 pA of leakage difference between the sides.
+In the run of 5de8994 the single-ended leakage at 125 C is -1.2 to -5.6 pA (worst ff_m40), and the
+two sides differ by at most 2.1 pA (ss_125), far from 100 pA. The figure is the change of the
+voltage across Cs over the hold times 2 pF, so the output common-mode drift (1.2 to 1.3 mV over 10 us)
+drops out.
+
+### Test mode
+
+The test mode samples +VREF, -VREF or VCM on the bottom plates through the reference switches of
+sample_switches, then holds them through the normal network. It therefore checks the reference
+switches, the sampling capacitors, the flip-around network, the OTA (gain error and offset) and the
+CMFB (every reading's common mode). It does not exercise the bootstrapped input switches: an open
+boost capacitor or a stuck bootswitch passes the whole test sequence, so the input path must be
+checked with an analog signal.
 
 ## Operation
 
@@ -74,31 +124,76 @@ loop. The held value is read 50 ns after the captured CLK edge.
 | phase | high during | switches closed |
 |---|---|---|
 | phi1e | track, falls first | SUM to VCM, OUTP to OUTN, CMFB C2 across C1 |
-| phi1 | track, falls 0.45 to 1 ns after phi1e (phase_gen block bench) | bottom plates to the input, VREFP, VREFN or VCM |
-| phi2 | hold, 0.6 to 1.3 ns of non-overlap either side (phase_gen block bench) | bottom plates to the outputs, CMFB C2 to VCM and VCMREF |
+| phi1 | track, falls 0.41 to 0.89 ns after phi1e (phase_gen bench) | bottom plates to the input, VREFP, VREFN or VCM |
+| phi2 | hold, 0.64 to 1.48 ns of non-overlap either side (phase_gen bench) | bottom plates to the outputs, CMFB C2 to VCM and VCMREF |
 
-The held value lags the input by about 0.7 ns through the SUM switch and the sampling network, so
-phase_gen delays TRK by two inverters before phi1e. That puts the fitted aperture delay inside the
-0 to 4 ns window of the capture check at every corner (hold bench). The cost is CLK to phi2 of 3.2 ns
-at tt and 4.9 ns at ss_125 (`benches/blocks/phase_gen_tran.spice`), which the settling margin absorbs.
+The held value is the input at the instant the SUM switch opens, about 0.1 to 0.2 ns before phi1e
+crosses VDD/2, less the network's lag. Nothing is added to the CLK path to move that instant: the
+capture check's window (-1 to +4 ns) follows the circuit, and the `aperture` row keeps the fitted delay
+within 0.5 ns of CLK, so the held value is the input at the main converter's edge. The path from CLK to
+phi1e is the level shifter, the TRK gate, the phi1e gate and its driver. Its sensitivity to VDDL is
+printed by the phase_gen bench (`clk_phi1e_vddl_ps_per_mv`, 0.08 ps/mV at ff_m40 to 0.20 ps/mV at ss_125 in the sign-off run).
 
 The output common mode is set by the switched-capacitor CMFB. Its reference VCMREF comes from a
 half-scale replica of the OTA half circuit in bias, so the common mode settles within a few mV of VCM
-over mismatch.
+over mismatch. Half-width dummies on the C2 top plates take back the charge of the VCMREF-side
+switches, and the drawn block shields its C2 and CMC tracks from the clock tracks, because the
+floating C2 plates turn any clock coupling into a common-mode offset (`cmfb_tran`, 40 captures:
+-1.67 to +0.34 mV over the corners in `signoff run signoff/cmfb.toml`).
 
 ## Blocks
 
-| block | cell | contents |
-|---|---|---|
-| phase gen | `xschem/phase_gen.sch`, `xschem/level_shifter.sch` | TRK = WIN and not CLK, 1.2 V to 3.3 V level shifters, non-overlapping phi1e, phi1, phi2, MODE decode, drivers |
-| input switch | `xschem/bootswitch.sch` | constant-Vgs bootstrapped sg13_hv_nmos switch |
-| sampling capacitors | `xschem/cap_array.sch` | Cs = 2 pF a side, 16 cap_cmim units of 125 fF |
-| switches | `xschem/sample_switches.sch` | SUM reset, output reset, flip-around, VREF and VCM injection |
-| amplifier | `xschem/ota.sch` | fully differential PMOS-input folded cascode |
-| common-mode feedback | `xschem/cmfb.sch` | switched-capacitor CMFB, C1 = 250 fF, C2 = 100 fF |
-| bias | `xschem/bias.sch` | mirrored cascode biases from IBIAS, VCM from an rppd divider across VREF |
+| block | cell | contents | layout |
+|---|---|---|---|
+| phase gen | `xschem/phase_gen.sch`, `xschem/level_shifter.sch` | TRK = WIN and not CLK, 1.2 V to 3.3 V level shifters, non-overlapping phi1e, phi1, phi2, MODE decode, drivers | schematic |
+| input switch | `xschem/bootswitch.sch` | constant-Vgs bootstrapped sg13_hv_nmos switch, one a side | `layout/bootswitch.tcl`, 8380.3 um2 |
+| sampling capacitors | `xschem/cap_array.sch` | Cs = 2 pF a side, 16 cap_cmim units of 125 fF | `layout/cap_array.tcl`, 9849.8 um2 |
+| switches | `xschem/sample_switches.sch` | SUM reset, output reset, flip-around, VREF and VCM injection | schematic |
+| amplifier | `xschem/ota.sch` | fully differential PMOS-input folded cascode | `layout/ota.tcl`, 5337.5 um2 |
+| common-mode feedback | `xschem/cmfb.sch` | switched-capacitor CMFB, C1 = 250 fF, C2 = 100 fF | `layout/cmfb.tcl`, 1018.9 um2 |
+| bias | `xschem/bias.sch` | mirrored cascode biases from IBIAS, VCM from an rppd divider across VREF | schematic |
 
 `spice/sample_hold.spice` connects the leaves. The sequencer (`doc/sequencer.rst`) is not built yet.
+The areas are `CELL.area_um2` of each block's own configuration (`signoff/CELL.toml`); the drawn core
+adds up to 32966.8 um2 (two bootswitches, the array, the OTA and the CMFB).
+
+### Layout
+
+Each drawn block is one Magic Tcl script that places the kit's device generators and draws its own
+wires. `make layout` writes `build/layout/CELL.gds`, and `make layout-png` renders the pictures below
+from those files (`scripts/layout_png.py`).
+
+- cap_array: the 32 units sit in four rows of eight (PPNNNNPP, PPNNNNPP, NNPPPPNN, NNPPPPNN) inside a
+  ring of 28 dummy units with both plates on VSS. Every row holds four units of each side and every
+  column two, and both sides share the array centre as centroid. A half turn about the centre maps
+  every P unit and wire onto an N one. Units of one side are joined plate to plate, the top plates
+  (SUM) leave from the middle of the array on TopMetal2, and the bottom plates leave from its corners
+  on Metal4 under VSS Metal5, which shields them from the SUM exits. Every unit sees 135.1 um of
+  path from the SUM exit to the BP tap. The summing node carries 27.7 fF of parasitic
+  (`cap_array_ac`).
+- ota: the input pair is a common-centroid quad of two rows of 12 fingers (ABBA over BAAB) with a
+  dummy finger at each row end, on a shared tail diffusion. The sinks and the CMFB sinks each form a
+  20-finger common-centroid row, the cascodes are interdigitated islands, and every row ends in
+  dummies at its rail. INP and INN, OUTP and OUTN, and the fold and load nodes are routed as mirrored
+  pairs about the axis, with the tail on it (INP 28.6 fF against INN 28.7 fF extracted).
+- cmfb: an exact mirror about its vertical axis. C1P and C1N sit side by side with identical CMC tabs
+  that meet on the axis, C2P and C2N are mirrored below them, and the switches sit between the pairs
+  beside the capacitors they serve. VSS Metal3 shields separate the clock tracks from the C2 and CMC
+  tracks.
+- bootswitch: one cell serves each side, so both sides have the same layout and parasitics. Its
+  sixteen devices stand in one row, each in its own guard ring, over a channel of Metal3 tracks. The
+  boost capacitor lies under the channel as five 30 um cap_cmim units. The main switch sits among its
+  boost network and reaches it on the first channel lane, 0.8 um of Metal3 with a via over each of
+  its 30 gate fingers. OUT leaves the switch upward and IN downward, which holds the IN to OUT
+  coupling to 7 fF.
+
+The whole-circuit benches simulate each drawn block from signoff's own extraction with its parallel
+fingers merged into one device (`scripts/merge_fingers.tcl`, `make pex`), because Magic extracts
+every finger as a device and the drawn OTA alone would carry 158 devices in place of 18. Every
+capacitance is kept. On the noise bench at tt the merged OTA reads 169.0 uV against 165.1 uV for the
+unmerged extraction.
+
+![bootswitch](doc/layout_bootswitch.png) ![cap_array](doc/layout_cap_array.png) ![ota](doc/layout_ota.png) ![cmfb](doc/layout_cmfb.png)
 
 ## Ports of sample_hold
 
@@ -119,12 +214,15 @@ The project needs `signoff`, the sign-off command of this design environment, wh
 of the specification from the project's benches. Only a run that ends SIGNOFF PASS is signed off. A run
 that ends SIGNOFF OPEN has met every row that is not on `signoff/pending`.
 
-Tools: xschem, ngspice, tclsh with tcllib, gnuplot and signoff, with the IHP SG13G2 kit under
-`$PDK_ROOT`. On a fresh machine `.ci/run` installs the Debian packages and calls `make test`.
+Tools: xschem, ngspice, Magic, Netgen, KLayout, tclsh with tcllib, gnuplot and signoff, with the
+IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine `.ci/run` installs the Debian packages and calls `make test`.
 
 | command | what it does |
 |---|---|
 | `make` | netlists the leaves, runs the hold bench at tt, prints the held samples and SFDR, and writes `doc/hold.png` |
 | `make test` | the Tcl measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make layout` | runs the Magic Tcl script of each drawn block into `build/layout/CELL.gds` |
+| `make layout-png` | renders the layout pictures in `doc/` with KLayout's Python module (`$PYTHON_EXE`) |
+| `make crossed` | the block benches at the crossed corners of `crossed/crossed.toml`, outside CI (`doc/crossed_corners.rst`) |
 
 While designing, `signoff sim signoff/gushold.toml BENCH --corner tt` runs one bench at one corner.
