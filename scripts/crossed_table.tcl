@@ -33,12 +33,16 @@ proc run_figures {folder} {
     return $figures
 }
 
-if {[llength $argv] != 1} {
-    error "usage: crossed_table.tcl BUILD_SIGNOFF_FOLDER"
+if {[llength $argv] < 1} {
+    error "usage: crossed_table.tcl BUILD_SIGNOFF_FOLDER ?BENCH ...?"
 }
 set root [lindex $argv 0]
+set chosen [lrange $argv 1 end]
 set missing 0
 foreach {bench names} $benches {
+    if {[llength $chosen] && $bench ni $chosen} {
+        continue
+    }
     puts "$bench\n[string repeat ~ [string length $bench]]\n"
     puts ".. list-table::\n   :header-rows: 1\n"
     puts "   * - corner"

@@ -1,0 +1,332 @@
+Crossed corners and mismatch
+============================
+
+The locked corners pair slow transistors with a low supply and fast ones with a high supply, and
+always pair VDD and VDDL the same way. Each block's shortest bench was therefore run once more at the
+crossings that the specification's ranges allow. The level shifters and transmission gates see the
+sf and fs crossings at -40 and 125 C with both supply ends (``low`` is VDD 2.97 V with VDDL 1.08 V,
+``high`` is 3.63 V with 1.32 V) and ``sf_m40_cross`` with VDD 3.63 V against VDDL 1.08 V, where the
+level shifters' PMOS loads are strongest against the weakest pull-down. ``ff_125_low`` is fast and
+hot at the low supply (leakage, droop, swing). ``ss_passives_bcs`` (ss, 2.97 V, 125 C) and
+``ff_passives_wcs`` (ff, 3.63 V, -40 C) set the passives against the transistors, for the VCM
+divider, the boost capacitor and the CMFB capacitor ratios.
+
+The configuration is ``crossed/crossed.toml`` and the runs are ``make crossed`` (``signoff sim`` of
+each bench at every corner of that file), outside CI, on the commit named below. The drawn blocks are
+simulated from their extractions as in the sign-off. The tables are written by
+``tclsh scripts/crossed_table.tcl build/signoff`` from the run folders.
+
+Results
+-------
+
+No block stopped working or missed its budget at any crossing that was run, so no case was added to
+a configuration of its own. The smallest figures are the OTA's gain at +-0.4 V of swing (71.2 dB at
+fs_125_low, budget 66 dB), the bootswitch's largest Ron (26.5 ohm at ss_passives_bcs, budget 30 ohm),
+the CMFB's settled common-mode error (-2.15 mV at ss_passives_bcs, budget +-20 mV) and the bias
+current (146 uA at ff_passives_wcs, budget 150 uA). The OTA and bias margins are given from VDS to
+VDSAT of the tightest device and stay above 0.13 V.
+
+Not run: the phase_gen bench and the whole-circuit selftest, which carry the level shifters and
+the transmission gates, were started at every crossing with the rebuilt phase generator of commit
+5de8994 and stopped when that version was taken out. They have no figures for the phase_gen of
+this commit, so the crossings of the level shifters remain open (``crossed`` on
+``signoff/pending``). The capacitor array is passive and its bench prints nothing that a
+transistor corner moves, so it was left out.
+
+Runs, each ``signoff sim crossed/crossed.toml BENCH`` at every corner of that file:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - commit
+     - netlists
+   * - ``ota_gain``
+     - e3a4e45
+     - OTA extracted by signoff, fingers unmerged
+   * - ``bias_op`` (``--schematic``), ``bias_start``
+     - e3a4e45
+     - schematics (``bias_op`` probes OTA devices by name)
+   * - ``cmfb_tran``
+     - b50f89e
+     - CMFB and OTA extracted by signoff, fingers unmerged
+   * - ``bootswitch_ron``
+     - 1bbc685
+     - bootswitch extracted, fingers merged (``make pex``)
+
+bootswitch_ron
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - ron_max_ohm
+     - ron_bow_ohm
+   * - sf_m40_low
+     - 13.2346
+     - 0.01078
+   * - sf_m40_high
+     - 11.5282
+     - -0.00366
+   * - sf_m40_cross
+     - 11.5282
+     - -0.00366
+   * - sf_125_low
+     - 25.3035
+     - -0.00069
+   * - sf_125_high
+     - 21.0947
+     - -0.01763
+   * - fs_m40_low
+     - 12.0771
+     - 0.00575
+   * - fs_m40_high
+     - 10.4987
+     - -0.004646
+   * - fs_125_low
+     - 23.1688
+     - -0.00687
+   * - fs_125_high
+     - 19.3539
+     - -0.01823
+   * - ff_125_low
+     - 22.1718
+     - -0.00894
+   * - ss_passives_bcs
+     - 26.5462
+     - 0.00502
+   * - ff_passives_wcs
+     - 9.95911
+     - -0.005075
+
+ota_gain
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - a0_swing04_db
+     - ugf_mhz
+     - pm_deg
+   * - sf_m40_low
+     - 73.0026
+     - 82.6107
+     - 81.6758
+   * - sf_m40_high
+     - 73.096
+     - 83.5264
+     - 81.642
+   * - sf_m40_cross
+     - 73.096
+     - 83.5264
+     - 81.642
+   * - sf_125_low
+     - 71.4823
+     - 59.9105
+     - 82.2275
+   * - sf_125_high
+     - 71.653
+     - 60.463
+     - 82.1964
+   * - fs_m40_low
+     - 72.6474
+     - 80.724
+     - 81.93
+   * - fs_m40_high
+     - 72.7471
+     - 81.6635
+     - 81.894
+   * - fs_125_low
+     - 71.2221
+     - 58.6689
+     - 82.4538
+   * - fs_125_high
+     - 71.4045
+     - 59.2361
+     - 82.4209
+   * - ff_125_low
+     - 71.453
+     - 60.6908
+     - 82.2388
+   * - ss_passives_bcs
+     - 71.238
+     - 57.8841
+     - 82.4424
+   * - ff_passives_wcs
+     - 72.9814
+     - 84.7399
+     - 81.6299
+
+cmfb_tran
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cmfb_ocm_error_mv
+     - cmfb_captures_to_20mv
+   * - sf_m40_low
+     - -0.938297
+     - 12
+   * - sf_m40_high
+     - -0.0487133
+     - 13
+   * - sf_m40_cross
+     - -0.0487133
+     - 13
+   * - sf_125_low
+     - -1.92995
+     - 13
+   * - sf_125_high
+     - -1.79404
+     - 14
+   * - fs_m40_low
+     - -0.54227
+     - 12
+   * - fs_m40_high
+     - 0.126027
+     - 12
+   * - fs_125_low
+     - -1.80396
+     - 14
+   * - fs_125_high
+     - -1.75109
+     - 14
+   * - ff_125_low
+     - -1.77929
+     - 14
+   * - ss_passives_bcs
+     - -2.1478
+     - 13
+   * - ff_passives_wcs
+     - 0.181904
+     - 13
+
+bias_op
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - bias_current_ua
+     - vcmref_error_mv
+     - tail_margin_v
+     - load_margin_v
+     - sink_margin_v
+   * - sf_m40_low
+     - 143.276
+     - -0.0433172
+     - 0.664915
+     - 0.211493
+     - 0.139472
+   * - sf_m40_high
+     - 145.305
+     - -0.0554155
+     - 1.32155
+     - 0.215789
+     - 0.140441
+   * - sf_m40_cross
+     - 145.305
+     - -0.0554155
+     - 1.32155
+     - 0.215789
+     - 0.140441
+   * - sf_125_low
+     - 142.771
+     - -0.069435
+     - 0.709195
+     - 0.282349
+     - 0.18667
+   * - sf_125_high
+     - 144.345
+     - -0.0926992
+     - 1.36572
+     - 0.287457
+     - 0.187946
+   * - fs_m40_low
+     - 143.368
+     - -0.058376
+     - 0.60162
+     - 0.208265
+     - 0.135983
+   * - fs_m40_high
+     - 145.449
+     - -0.073319
+     - 1.25811
+     - 0.212729
+     - 0.136932
+   * - fs_125_low
+     - 142.845
+     - -0.0927642
+     - 0.646663
+     - 0.28107
+     - 0.180587
+   * - fs_125_high
+     - 144.455
+     - -0.12163
+     - 1.30306
+     - 0.286421
+     - 0.181825
+   * - ff_125_low
+     - 143.223
+     - -0.120993
+     - 0.739374
+     - 0.283761
+     - 0.177711
+   * - ss_passives_bcs
+     - 142.413
+     - -0.0427778
+     - 0.616145
+     - 0.280399
+     - 0.189345
+   * - ff_passives_wcs
+     - 145.924
+     - -0.0836333
+     - 1.35208
+     - 0.218084
+     - 0.135321
+
+bias_start
+~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - start_error_pct
+   * - sf_m40_low
+     - 2.97328E-05
+   * - sf_m40_high
+     - 0.00120362
+   * - sf_m40_cross
+     - 0.00120362
+   * - sf_125_low
+     - 7.82541E-06
+   * - sf_125_high
+     - 2.98428E-05
+   * - fs_m40_low
+     - 3.45749E-05
+   * - fs_m40_high
+     - 1.4687E-05
+   * - fs_125_low
+     - 1.94949E-05
+   * - fs_125_high
+     - 1.45437E-05
+   * - ff_125_low
+     - 9.82319E-06
+   * - ss_passives_bcs
+     - 2.80453E-05
+   * - ff_passives_wcs
+     - 0.00117636
+
+Mismatch
+--------
+
+The fixed-seed mismatch run of the hold bench (10 seeds at tt and at ff_m40, ``crossed/mismatch.toml``
+with ``signoff sim crossed/mismatch.toml hold --corner tt,ff_m40``) was started with the rebuilt
+phase generator and stopped with it, so it has no figures. It stays open (``mismatch_hold`` on
+``signoff/pending``). The locked 30-seed runs of the test mode at tt are in the README.
