@@ -59,7 +59,7 @@ run of this commit was not made in this session.
 | shorted-input readback | within 10 mV | -0.09 mV | -0.94 mV | -0.004 mV | ss_125 (drawn) |
 | shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | 3.09 mV | | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | | tt |
-| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | STARTUPDRAWN | STARTUPNOW | |
+| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 1540 ns; no figure at ff_m40 | 1380 ns; no figure at ff_m40 (unmet) | tt (drawn), ss_125 (this commit) |
 | device ratings (the project's stress row) | margin >= 0 V | -1.05 V | not reached | -0.76 V (earlier run, see below) | ff_m40 |
 | model agreement, model SNDR, sequencer and flow rows | | not built | not built | not built | |
 
@@ -74,6 +74,11 @@ Moves of more than a tenth of a row's margin against the first build, and what w
   shortened the track phase at ss_125 from about 7.3 to 6.1 ns, which leaves the reference switches
   less time to settle the bottom plates. With this commit's phase_gen selftest reads -0.124% at
   ss_m40 and -0.148% at ff_m40; ss_125 was not run again.
+- start-up at ff_m40, at both VDDL ends and in both runs: the start from the VDD rail ends with its
+  last reading (2420 ns) 24.7 to 25.1 mV below VCM, over the bench's 20 mV common-mode check, so the
+  bench prints no figure and the row is unmet (`signoff/pending`). The first build settled its common
+  mode about 6 mV high and passed; the injection dummies removed that offset, and the slow recovery
+  after a rail start now shows (`doc/failures.md`).
 - SFDR at ss_m40, 84.5 to 82.3 dB with this commit: the harmonic content of the 32 held samples moves
   with phase_gen's edges and the new bootswitch sequencing; not separated further.
 
@@ -124,15 +129,19 @@ loop. The held value is read 50 ns after the captured CLK edge.
 | phase | high during | switches closed |
 |---|---|---|
 | phi1e | track, falls first | SUM to VCM, OUTP to OUTN, CMFB C2 across C1 |
-| phi1 | track, falls 0.41 to 0.89 ns after phi1e (phase_gen bench) | bottom plates to the input, VREFP, VREFN or VCM |
-| phi2 | hold, 0.64 to 1.48 ns of non-overlap either side (phase_gen bench) | bottom plates to the outputs, CMFB C2 to VCM and VCMREF |
+| phi1 | track, falls 0.45 to 0.98 ns after phi1e (phase_gen bench, ff_m40 to ss_125) | bottom plates to the input, VREFP, VREFN or VCM |
+| phi2 | hold, 0.59 to 1.26 ns of non-overlap either side (phase_gen bench, ff_m40 to ss_125) | bottom plates to the outputs, CMFB C2 to VCM and VCMREF |
 
 The held value is the input at the instant the SUM switch opens, about 0.1 to 0.2 ns before phi1e
 crosses VDD/2, less the network's lag. Nothing is added to the CLK path to move that instant: the
 capture check's window (-1 to +4 ns) follows the circuit, and the `aperture` row keeps the fitted delay
 within 0.5 ns of CLK, so the held value is the input at the main converter's edge. The path from CLK to
 phi1e is the level shifter, the TRK gate, the phi1e gate and its driver. Its sensitivity to VDDL is
-printed by the phase_gen bench (`clk_phi1e_vddl_ps_per_mv`, 0.08 ps/mV at ff_m40 to 0.20 ps/mV at ss_125 in the sign-off run).
+printed by the phase_gen bench (`clk_phi1e_vddl_ps_per_mv`): 0.19 ps/mV at ff_m40, 0.39 at tt, 0.88 at ss_125
+and 1.30 at ss_m40, so the 0.5 ps/mV aim is met at tt and ff_m40 only. CLK to phi2 is 1.65 ns (ff_m40)
+to 3.64 ns (ss_125), inside its 2.5 ns (tt) and 4 ns (ss) budget.
+The phase_gen figures come from `signoff sim signoff/gushold.toml phase_gen` of commit 831052e
+(tt, ss_125, ff_m40) and of the same phase_gen at commit 60d74bb (ss_m40).
 
 The output common mode is set by the switched-capacitor CMFB. Its reference VCMREF comes from a
 half-scale replica of the OTA half circuit in bias, so the common mode settles within a few mV of VCM
