@@ -40,14 +40,15 @@ commit only in phase_gen (a rebuilt clock path, taken out again because it faile
 `doc/failures.md`). That run was stopped once the startup and selftest failures showed, so stress and
 the three startup runs that had not ended have no figure from it. The column "this commit" holds the
 runs of commit 831052e with the phase_gen of this commit (`signoff sim signoff/gushold.toml BENCH
---corner ...`): hold and selftest at ss_m40 and ff_m40, startup at ss_125, ss_m40 and ff_m40. A whole
-run of this commit was not made in this session.
+--corner ...`): hold at every corner, selftest at ss_m40 and ff_m40, startup at ss_125, ss_m40 (VDDL
+1.32 V) and ff_m40, and phase_gen at tt, ss_125 and ff_m40. A whole run of this commit was not made
+in this session.
 
 | row | limit | first build | drawn (5de8994) | this commit | where |
 |---|---|---|---|---|---|
 | held samples (function_tt, function) | 32 of 32 | 32 | 32 | 32 | every corner run |
 | SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | 85.5 dB | 82.3 dB | ss_m40 |
-| aperture (the project's row) | within 0.5 ns | 0.84 to 1.69 ns (no row then) | -0.06 to 0.07 ns | 0.27 to 0.41 ns | ff_m40 to ss_m40 |
+| aperture (the project's row) | within 0.5 ns | 0.84 to 1.69 ns (no row then) | -0.06 to 0.07 ns | 0.27 to 0.44 ns | ff_m40 to ss_125 |
 | settling 50 ns after the hold edge | within 0.5 mV | 0.012 mV | 0.0085 mV | | ss_125 |
 | droop over 10 us at 125 C | within 0.5 mV | -0.009 mV | -0.0058 mV | | ss_125 |
 | OTA phase margin in hold | >= 60 deg | 81.1 deg | 80.5 deg | | ss_125 |
@@ -60,16 +61,15 @@ run of this commit was not made in this session.
 | shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | 3.09 mV | | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | | tt |
 | start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 1540 ns; no figure at ff_m40 | 1380 ns; no figure at ff_m40 (unmet) | tt (drawn), ss_125 (this commit) |
-| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | not reached | -0.76 V (earlier run, see below) | ff_m40 |
+| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | not reached | -0.76 V (ff_m40, -40 C, run of commit 60d74bb with schematic blocks) | ff_m40 |
 | model agreement, model SNDR, sequencer and flow rows | | not built | not built | not built | |
 
 Moves of more than a tenth of a row's margin against the first build, and what was found for them:
 
-- noise, 180.0 to 175.0 uV at ff_m40: the extracted array carries less summing-node capacitance
-  than the schematic's 30 fF wire loads assumed, so beta is higher and both the sampled and the
-  OTA terms fall a little. noise_schematic rose to 183.3 uV because the schematic copies of the drawn
-  blocks no longer carry their wire loads and the bootswitch changed; the two effects were not
-  separated.
+- noise, 180.0 to 175.0 uV at ff_m40 (83.8 uV sampled, 153.7 uV from the OTA): the extracted blocks
+  replace the schematic's estimated wire loads. noise_schematic rose to 183.3 uV, because the
+  schematic copies of the drawn blocks no longer carry those wire loads and the bootswitch changed.
+  The parts were not compared with the first build's, so neither move is split further.
 - test-mode gain error at ss_125, -0.161% to -0.334% in the run of 5de8994: that run's phase_gen
   shortened the track phase at ss_125 from about 7.3 to 6.1 ns, which leaves the reference switches
   less time to settle the bottom plates. With this commit's phase_gen selftest reads -0.124% at
@@ -87,8 +87,8 @@ SIGNOFF PASS in the run of 5de8994: the bootswitch's tracking HD3 (-124.6 dBc wo
 array's summing-node parasitic (27.7 fF, every corner), the OTA's DC gain at +-0.4 V of swing
 (71.2 dB worst, ss_125) and the CMFB's settled output common-mode error (-1.67 mV worst, ss_125).
 
-The fitted aperture delay is 0.27 ns (ff_m40) to 0.41 ns (ss_m40) with this commit's phase_gen, and
-0.37 ns at tt and 0.45 ns at ss_125 in earlier runs of the same phase_gen with schematic blocks. Rows
+The fitted aperture delay is 0.27 ns (ff_m40), 0.35 ns (tt), 0.41 ns (ss_m40) and 0.44 ns (ss_125)
+with this commit's phase_gen, a spread of 0.17 ns over the corners. Rows
 that are not met yet, and every part of the specification that is not built yet (the model, the
 sequencer and its flow, the datasheet and the remaining planted faults), are listed in
 `signoff/pending`.
