@@ -59,7 +59,7 @@ in this session.
 | test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | -0.128% | | tt |
 | shorted-input readback | within 10 mV | -0.09 mV | -0.94 mV | -0.004 mV | ss_125 (drawn) |
 | shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | 3.09 mV | | tt |
-| supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | | tt |
+| supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | 2.56 mW | tt |
 | start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 1540 ns; no figure at ff_m40 | 1380 ns; no figure at ff_m40 (unmet) | tt (drawn), ss_125 (this commit) |
 | device ratings (the project's stress row) | margin >= 0 V | -1.05 V | not reached | -0.76 V (ff_m40, -40 C, run of commit 60d74bb with schematic blocks) | ff_m40 |
 | model agreement, model SNDR, sequencer and flow rows | | not built | not built | not built | |
