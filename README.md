@@ -37,8 +37,9 @@ from .noise, as the specification defines them.
 The column "first build" is the whole run of commit 7399b3b, with every block a schematic. The
 column "drawn" is the clean-clone run of `make test` at commit 5de8994, which differs from this
 commit only in phase_gen (a rebuilt clock path, taken out again because it failed at power-up, see
-`doc/failures.md`). That run was stopped once the startup and selftest failures showed, so stress and
-the three startup runs that had not ended have no figure from it. The column "this commit" holds the
+`doc/failures.md`). Its gushold configuration ended SIGNOFF FAIL with that phase_gen: selftest lost
+its operating point at ss_m40 and at 2 of the 30 tt seeds, and startup failed at ss_125 and ff_m40.
+The stress run at 125 C was stopped unfinished. The column "this commit" holds the
 runs of commit 831052e with the phase_gen of this commit (`signoff sim signoff/gushold.toml BENCH
 --corner ...`): hold at every corner, selftest at ss_m40 and ff_m40, startup at ss_125, ss_m40 (VDDL
 1.32 V) and ff_m40, and phase_gen at tt, ss_125 and ff_m40. A whole run of this commit was not made
@@ -61,7 +62,7 @@ in this session.
 | shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | 3.09 mV | | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | 2.56 mW | tt |
 | start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 1540 ns; no figure at ff_m40 | 1380 ns; no figure at ff_m40 (unmet) | tt (drawn), ss_125 (this commit) |
-| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | not reached | -0.76 V (ff_m40, -40 C, run of commit 60d74bb with schematic blocks) | ff_m40 |
+| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.65 V (-40 C) | not run | ff_m40 |
 | model agreement, model SNDR, sequencer and flow rows | | not built | not built | not built | |
 
 Moves of more than a tenth of a row's margin against the first build, and what was found for them:
