@@ -41,7 +41,7 @@ commit only in phase_gen (a rebuilt clock path, taken out again because it faile
 its operating point at ss_m40 and at 2 of the 30 tt seeds, and startup failed at ss_125 and ff_m40.
 The stress run at 125 C was stopped unfinished. The column "this commit" holds the
 runs of commit 831052e with the phase_gen of this commit (`signoff sim signoff/gushold.toml BENCH
---corner ...`): hold at every corner, selftest at ss_m40 and ff_m40, startup at ss_125, ss_m40 (VDDL
+--corner ...`): hold at every corner, selftest at every corner with the 30 tt seeds, startup at ss_125, ss_m40 (VDDL
 1.32 V) and ff_m40, and phase_gen at tt, ss_125 and ff_m40. A whole run of this commit was not made
 in this session.
 
@@ -56,10 +56,10 @@ in this session.
 | CMFB loop phase margin | >= 55 deg | 88.2 deg | 87.9 deg | | ss_m40 |
 | held noise at 125 C (noise) | <= 200 uV | 180.0 uV | 175.0 uV | | ff_m40 |
 | held noise at 125 C, schematic netlists (noise_schematic) | <= 200 uV | 180.0 uV | 183.3 uV | | ff_m40 |
-| test-mode gain error | within 0.5% | -0.161% | -0.334% | -0.148% | ss_125 (drawn), ff_m40 (this commit) |
-| test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | -0.128% | | tt |
-| shorted-input readback | within 10 mV | -0.09 mV | -0.94 mV | -0.004 mV | ss_125 (drawn) |
-| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | 3.09 mV | | tt |
+| test-mode gain error | within 0.5% | -0.161% | -0.334% | -0.222% | ss_125 |
+| test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | no figure (2 seeds lost their operating point) | -0.144% | tt |
+| shorted-input readback | within 10 mV | -0.09 mV | -0.94 mV | -0.42 mV | ss_125 |
+| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | no figure (2 seeds lost their operating point) | -3.11 mV | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | 2.56 mW | tt |
 | start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 1540 ns; no figure at ff_m40 | 1380 ns; no figure at ff_m40 (unmet) | tt (drawn), ss_125 (this commit) |
 | device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.65 V (-40 C) | not run | ff_m40 |
@@ -73,8 +73,9 @@ Moves of more than a tenth of a row's margin against the first build, and what w
   The parts were not compared with the first build's, so neither move is split further.
 - test-mode gain error at ss_125, -0.161% to -0.334% in the run of 5de8994: that run's phase_gen
   shortened the track phase at ss_125 from about 7.3 to 6.1 ns, which leaves the reference switches
-  less time to settle the bottom plates. With this commit's phase_gen selftest reads -0.124% at
-  ss_m40 and -0.148% at ff_m40; ss_125 was not run again.
+  less time to settle the bottom plates. With this commit's phase_gen ss_125 reads -0.222%, still
+  0.06% more than the first build, and -0.124% at ss_m40 and -0.148% at ff_m40. The rest of the move
+  at ss_125 was not traced; the bootswitch's slower turn-on is one candidate.
 - start-up at ff_m40, at both VDDL ends and in both runs: the start from the VDD rail ends with its
   last reading (2420 ns) 24.7 to 25.1 mV below VCM, over the bench's 20 mV common-mode check, so the
   bench prints no figure and the row is unmet (`signoff/pending`). The first build settled its common
