@@ -26,7 +26,7 @@ LAYOUTS := $(DRAWN:%=build/layout/%.gds)
 
 layout: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl
+build/layout/%.gds: layout/%.tcl layout/common/shapes.tcl
 	@mkdir -p build/layout
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }

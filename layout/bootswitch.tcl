@@ -7,15 +7,7 @@ units microns
 load bootswitch -silent
 box values 0 0 0 0
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] common shapes.tcl]
 
 # one via cut from metal n to n + 1, both metals run vertically through it
 proc via {level x y} {

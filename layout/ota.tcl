@@ -7,15 +7,7 @@ set island_gap 0.6
 set trunk_x {tail 0 foldp -3 foldn 3 loadp -6 loadn 6 OUTP -10 OUTN 10}
 set edge 40.0
 
-proc um {value} {
-    return [format %.3fum $value]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
+source [file join [file dirname [info script]] common shapes.tcl]
 
 # one via of 1 or 2 cuts, with both metals grown around it
 proc via {level x y {cuts 1}} {
