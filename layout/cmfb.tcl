@@ -44,7 +44,7 @@ proc switch_cell {type w l} {
 set n_cell [switch_cell n 0.5 0.45]
 set p_cell [switch_cell p 1.0 0.4]
 set c1 [magic::gencell_makecell sg13g2::cap_cmim w 12.86 l 12.86 doports 0]
-set c2 [magic::gencell_makecell sg13g2::cap_cmim w 8.12 l 8.12 doports 0]
+set c2 [magic::gencell_makecell sg13g2::cap_cmim w 12.86 l 12.86 doports 0]
 
 # The 0.15 um dummy is drawn without a ring and without the generator's gate
 # contact, which at this width sits within the Metal1 spacing of the source and
@@ -90,8 +90,8 @@ set edge 15.4
 
 set c1_x -8.0
 set c1_y [expr {$track(OUT) + 1.0 + 7.03}]
-set c2_x -6.0
-set c2_y [expr {$track(VCMREF) - 0.6 - 4.66}]
+set c2_x -8.0
+set c2_y [expr {$track(VCMREF) - 0.6 - 7.03}]
 
 # Row A, gates down: the transmission gates to OUTP and VCM and their share of c2_bottom.
 # Each device is {kind x gate left right}, contacts named for the P side.
@@ -208,8 +208,8 @@ pair metal4 [expr {$x - 0.15}] [expr {$track(OUT) - 0.3}] [expr {$x + 0.15}] [ex
 
 # c2_bottom: C2P bottom plate up to its track above row A
 set x -10.0
-set y [expr {$c2_y + 4.66 + 0.5}]
-pair m5 [expr {$x - 0.3}] [expr {$c2_y + 4.5}] [expr {$x + 0.3}] [expr {$y + 0.15}]
+set y [expr {$c2_y + 7.03 + 0.5}]
+pair m5 [expr {$x - 0.3}] [expr {$c2_y + 6.87}] [expr {$x + 0.3}] [expr {$y + 0.15}]
 via 4 $x $y
 pair metal4 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $track(c2_bottom)
 via 3 $x $track(c2_bottom)
@@ -217,8 +217,8 @@ via 3 $x $track(c2_bottom)
 # c2_top: a TopMetal1 tab from the C2P top plate to a Metal5 island above the
 # bottom plate, then Metal4 to the track under row B
 set x -4.0
-set island_bottom [expr {$c2_y + 4.66 + 0.25}]
-pair m6 [expr {$x - 0.82}] [expr {$c2_y + 3.6}] [expr {$x + 0.82}] [expr {$island_bottom + 1.45}]
+set island_bottom [expr {$c2_y + 7.03 + 0.25}]
+pair m6 [expr {$x - 0.82}] [expr {$c2_y + 5.97}] [expr {$x + 0.82}] [expr {$island_bottom + 1.45}]
 pair m5 [expr {$x - 0.31}] $island_bottom [expr {$x + 0.31}] [expr {$island_bottom + 1.1}]
 top_via $x [expr {$island_bottom + 0.79}]
 via 4 $x [expr {$island_bottom + 0.2}]

@@ -29,16 +29,16 @@ C {lab_pin.sym} 200 -470 0 0 {name=l4 lab=OUTN}
 T {same as C1P} 220 -550 0 0 0.2 0.2 {}
 
 T {refresh, P side} -100 -350 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=C2P model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 -250 0 0 {name=C2P model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -280 0 0 {name=l5 lab=c2p_top}
 C {lab_pin.sym} 0 -220 0 0 {name=l6 lab=c2p_bottom}
-T {100 fF: 29% of the error removed a capture, and little load on OUT} 20 -300 0 0 0.2 0.2 {}
+T {as C1: half the error removed a capture. From a rail start CMC also drives the OTA sinks, and 100 fF left the outputs at a rail for 1.6 us at ff_m40} 20 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 -250 0 0 {name=MNOP l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -280 0 0 {name=l7 lab=OUTP}
 C {lab_pin.sym} 180 -250 0 0 {name=l8 lab=PHI1E}
 C {lab_pin.sym} 220 -220 0 0 {name=l9 lab=c2p_bottom}
 C {lab_pin.sym} 220 -250 0 0 {name=l10 lab=VSS}
-T {minimum: 100 fF settles in well under 1 ns} 240 -300 0 0 0.2 0.2 {}
+T {minimum width, still fast against a phase with 250 fF} 240 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 -250 0 0 {name=MPOP l=0.4u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -280 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 380 -250 0 0 {name=l12 lab=PHI1E_B}
@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 -50 0 0 {name=l34 lab=VSS}
 T {same as MNOP} 640 -100 0 0 0.2 0.2 {}
 
 T {refresh, N side} -100 150 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C2N model=cap_cmim w=8.12e-6 l=8.12e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 250 0 0 {name=C2N model=cap_cmim w=12.86e-6 l=12.86e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 220 0 0 {name=l39 lab=c2n_top}
 C {lab_pin.sym} 0 280 0 0 {name=l40 lab=c2n_bottom}
 T {same as C2P} 20 200 0 0 0.2 0.2 {}
