@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists layout pex layout-png hold crossed test tcltest signoff clean
+.PHONY: all netlists layout pex layout-png hold crossed mismatch test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -54,6 +54,11 @@ crossed: netlists layout pex
 	@for bench in $(CROSSED_BENCHES); do signoff sim crossed/crossed.toml $$bench || exit 1; done
 	signoff sim crossed/crossed.toml bias_op --schematic
 
+# hold with 10 fixed mismatch seeds at tt and ff_m40, outside CI
+mismatch: netlists layout pex
+	signoff sim --out build/signoff/mismatch crossed/mismatch.toml hold --corner tt,ff_m40
+	tclsh scripts/mismatch_table.tcl build/signoff/mismatch/spec/hold
+
 # a parent netlist holds its children, so every leaf rebuilds when any schematic changes
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)
 	@mkdir -p build/xschem $(HOME)/.xschem
@@ -71,8 +76,17 @@ hold: netlists layout pex
 tcltest:
 	tclsh tests/all.tcl
 
+# The configurations run side by side: the block ones are short and fill the cores
+# that the long whole-circuit transients leave idle near the end of their run.
+SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
+.PHONY: $(SIGNOFF_RUNS)
+
 signoff: netlists layout pex
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
+
+$(SIGNOFF_RUNS): signoff-%:
+	@echo "== signoff run signoff/$*.toml"
+	signoff run signoff/$*.toml
 
 test: tcltest signoff
 
