@@ -113,7 +113,7 @@ C {lab_pin.sym} 620 450 0 0 {name=l68 lab=VSS}
 T {same as MNOP} 640 400 0 0 0.2 0.2 {}
 
 T {injection dummies} 1500 -350 0 0 0.3 0.3 {}
-T {Devices with drain and source on the C2 top plate, clocked in antiphase, take back the channel charge that MNRP and MNRN leave there as they open. At tt the settled output common mode lies 6.3 mV above VCM without them, 0.4 mV above with 0.15 um and 4.3 mV below with 0.25 um.} 1500 -320 0 0 0.2 0.2 {}
+T {Devices with drain and source on the C2 top plate, clocked in antiphase, take back the channel charge that MNRP and MNRN leave there as they open. With 100 fF for C2 the settled output common mode at tt lay 6.3 mV above VCM without them, 0.4 mV above with 0.15 um and 4.3 mV below with 0.25 um. With 250 fF it lies 0.4 to 4.8 mV above VCM on the layout, and 0.25 um dummies lower the schematic figure at ff_m40 only from 7.7 to 5.2 mV.} 1500 -320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 -200 0 0 {name=MDRP l=0.45u w=0.15u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 0 {name=l905 lab=c2p_top}
 C {lab_pin.sym} 1880 -200 0 0 {name=l906 lab=PHI2_B}

@@ -220,9 +220,16 @@ operating point failed (selftest, and startup with VDDL 1.32 V). The RC-delayed 
 repair is back in place until the rebuilt one starts cleanly.
 
 ## Common mode after a start from the VDD rail
-With the control node preset to VDD the outputs start near 0 V, the array's charge drags VCM down to
-about 0.6 V, and the common mode then follows the CMFB at 29% a capture and VCM through the 50 kohm
-divider into 5 pF. In the clean-clone run of commit 5de8994 the last reading of that start at
+With the control node preset to VDD the outputs start near 0 V, and the array's charge drags VCM
+down to about 1.05 V. In the clean-clone run of commit 5de8994 the last reading of that start at
 ff_m40 (2420 ns) was still 25 mV below VCM, against the 20 mV that the startup bench allows. The first
-build passed the same check with its CMFB settling about 6 mV high, which the injection dummies have
-since removed.
+build passed the same check with its CMFB settling about 6 mV high, which the injection dummies had
+since removed. A 4 us run of that start alone showed the cause: CMC also carries the gates of the
+OTA's CMFB sinks (2 x 68/3 um), so each capture's charge from a 100 fF C2 moved it only about 0.2 V,
+and it took 1600 ns to come down from VDD. The outputs stayed at 0 V all that time, and VCM was still
+recovering at the end of the run. C2 is now 250 fF, the size of C1, and the same start at ff_m40 held
+its settled value from 820 ns with its last reading 6 mV above VCM (`signoff sim
+signoff/gushold.toml startup --corner ff_m40`, commit 652a7a4). The settled output common mode of
+the CMFB block moved from -1.67 to +0.34 mV to +0.39 to +4.75 mV over the corners on the layout
+(`signoff run signoff/cmfb.toml`). Wider injection dummies hardly move it (schematic, ff_m40: 7.7 mV at
+0.15 um, 5.2 mV at 0.25 um), so they stay at 0.15 um.
