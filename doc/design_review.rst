@@ -195,10 +195,12 @@ Review of the first transistor build
      - minor
      - Every reading is checked against VCM +-20 mV. Half-width dummies on the C2 top plates take back
        the charge of the VCMREF-side switches, and ``cmfb_tran`` runs 40 captures so that it reads the
-       settled error.
+       settled error. Without the old 6 mV offset the start from the VDD rail then ended 25 mV below
+       VCM at ff_m40, because a 100 fF C2 brought CMC down from VDD in 1600 ns. C2 is 250 fF now, and
+       that start settles from 820 ns.
      - ``capture-4.3`` (drift after the first reading fails) and ``capture-4.4`` (last reading alone
        25 mV off fails); the ``ocm_error`` row of signoff/cmfb.toml at every corner; the common-mode
-       check in every transient bench.
+       check in every transient bench; the startup row's rail starts.
    * - 17
      - short_mv read 0.000 mV and droop -0.009 mV at the corners, because leakage is matched side to
        side, so neither figure showed the droop margin.
