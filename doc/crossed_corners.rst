@@ -19,21 +19,25 @@ simulated from their extractions as in the sign-off. The tables are written by
 Results
 -------
 
-No block stopped working or missed its budget at any crossing that was run, so no case was added to
-a configuration of its own. The smallest figures are the OTA's gain at +-0.4 V of swing (71.2 dB at
-fs_125_low, budget 66 dB), the bootswitch's largest Ron (26.5 ohm at ss_passives_bcs, budget 30 ohm),
-the CMFB's settled common-mode error (-2.15 mV at ss_passives_bcs, budget +-20 mV) and the bias
-current (146 uA at ff_passives_wcs, budget 150 uA). The OTA and bias margins are given from VDS to
-VDSAT of the tightest device and stay above 0.13 V.
+No block stopped working or missed its budget at any crossing, so no case was added to a
+configuration of its own. The smallest margins are these:
 
-Not run: the phase_gen bench and the whole-circuit selftest, which carry the level shifters and
-the transmission gates, were started at every crossing with the rebuilt phase generator of commit
-5de8994 and stopped when that version was taken out. They have no figures for the phase_gen of
-this commit, so the crossings of the level shifters remain open (``crossed`` on
-``signoff/pending``). The capacitor array is passive and its bench prints nothing that a
-transistor corner moves, so it was left out.
+- phase_gen: CLK to phi2 3.50 ns at ss_passives_bcs (budget 4 ns at ss), non-overlap 0.67 ns at
+  sf_m40_high and ff_passives_wcs (row 0.5 ns). The CLK-to-phi1e sensitivity to VDDL reaches
+  1.92 ps/mV at sf_m40_cross, where the slow level-shifter pull-down sees the lowest VDDL, against
+  the 0.5 ps/mV aim, which the locked corners miss too (1.30 ps/mV at ss_m40).
+- selftest: gain error -0.159% at fs_125_high (row 0.5%), shorted-input readback -0.067 mV at
+  ss_passives_bcs (row 10 mV).
+- The OTA's gain at +-0.4 V of swing, 71.2 dB at fs_125_low (budget 66 dB), the bootswitch's largest
+  Ron, 26.5 ohm at ss_passives_bcs (budget 30 ohm), the CMFB's settled common-mode error, 3.84 mV
+  at fs_m40_high (budget +-20 mV), and the bias current, 146 uA at ff_passives_wcs (budget 150 uA).
+  The OTA and bias margins are given from VDS to VDSAT of the tightest device and stay above 0.13 V.
 
-Runs, each ``signoff sim crossed/crossed.toml BENCH`` at every corner of that file:
+The capacitor array is passive and its bench prints nothing that a transistor corner moves, so it
+was left out.
+
+Runs, each ``signoff sim crossed/crossed.toml BENCH`` at every corner of that file (selftest with
+``--samples 0``):
 
 .. list-table::
    :header-rows: 1
@@ -41,18 +45,214 @@ Runs, each ``signoff sim crossed/crossed.toml BENCH`` at every corner of that fi
    * - bench
      - commit
      - netlists
+   * - ``phase_gen``
+     - c7ce080
+     - schematic, the same phase generator as this commit
+   * - ``selftest``
+     - 652a7a4
+     - whole circuit, drawn blocks extracted with fingers merged (``make pex``)
+   * - ``cmfb_tran``
+     - 652a7a4
+     - CMFB (C2 of 250 fF) and OTA extracted, fingers merged
    * - ``ota_gain``
      - e3a4e45
      - OTA extracted by signoff, fingers unmerged
    * - ``bias_op`` (``--schematic``), ``bias_start``
      - e3a4e45
      - schematics (``bias_op`` probes OTA devices by name)
-   * - ``cmfb_tran``
-     - b50f89e
-     - CMFB and OTA extracted by signoff, fingers unmerged
    * - ``bootswitch_ron``
      - 1bbc685
      - bootswitch extracted, fingers merged (``make pex``)
+
+phase_gen
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - clk_phi1e_ns
+     - clk_phi2_ns
+     - nonoverlap_hold_ns
+     - nonoverlap_track_ns
+     - edge_ns
+     - clk_phi1e_vddl_ps_per_mv
+   * - sf_m40_low
+     - 0.6987
+     - 2.2712
+     - 0.7812
+     - 0.793
+     - 0.233034
+     - 1.1725
+   * - sf_m40_high
+     - 0.5042
+     - 1.855
+     - 0.6793
+     - 0.7131
+     - 0.198775
+     - 0.2815
+   * - sf_m40_cross
+     - 0.6966
+     - 2.0474
+     - 0.6794
+     - 0.7144
+     - 0.198851
+     - 1.9205
+   * - sf_125_low
+     - 0.9219
+     - 3.2318
+     - 1.1119
+     - 0.9995
+     - 0.350889
+     - 0.8135
+   * - sf_125_high
+     - 0.7106
+     - 2.6588
+     - 0.9481
+     - 0.8911
+     - 0.295053
+     - 0.2885
+   * - fs_m40_low
+     - 0.65072
+     - 2.255
+     - 0.7774
+     - 0.7724
+     - 0.263224
+     - 0.638
+   * - fs_m40_high
+     - 0.50172
+     - 1.8812
+     - 0.6756
+     - 0.6929
+     - 0.226988
+     - 0.199
+   * - fs_125_low
+     - 0.89153
+     - 3.2355
+     - 1.1073
+     - 0.979
+     - 0.387898
+     - 0.5125
+   * - fs_125_high
+     - 0.7097
+     - 2.6946
+     - 0.9456
+     - 0.8722
+     - 0.329317
+     - 0.212
+   * - ff_125_low
+     - 0.8044
+     - 2.9512
+     - 1.0312
+     - 0.9475
+     - 0.326852
+     - 0.472
+   * - ss_passives_bcs
+     - 1.0157
+     - 3.502
+     - 1.1479
+     - 0.9492
+     - 0.401151
+     - 0.87
+   * - ff_passives_wcs
+     - 0.4501
+     - 1.7411
+     - 0.6721
+     - 0.7475
+     - 0.19413
+     - 0.1835
+
+selftest
+~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - gain_error_pct
+     - short_mv
+   * - sf_m40_low
+     - -0.1195
+     - -0.002
+   * - sf_m40_high
+     - -0.1381
+     - -0.003
+   * - sf_m40_cross
+     - -0.1398
+     - -0.003
+   * - sf_125_low
+     - -0.1150
+     - -0.041
+   * - sf_125_high
+     - -0.1364
+     - -0.003
+   * - fs_m40_low
+     - -0.1455
+     - -0.003
+   * - fs_m40_high
+     - -0.1565
+     - -0.003
+   * - fs_125_low
+     - -0.1287
+     - -0.015
+   * - fs_125_high
+     - -0.1588
+     - -0.003
+   * - ff_125_low
+     - -0.1122
+     - -0.004
+   * - ss_passives_bcs
+     - -0.1418
+     - -0.067
+   * - ff_passives_wcs
+     - -0.1291
+     - -0.003
+
+cmfb_tran
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - cmfb_ocm_error_mv
+     - cmfb_captures_to_20mv
+   * - sf_m40_low
+     - 1.49467
+     - 6
+   * - sf_m40_high
+     - 3.35788
+     - 7
+   * - sf_m40_cross
+     - 3.35788
+     - 7
+   * - sf_125_low
+     - 0.490283
+     - 9
+   * - sf_125_high
+     - 1.72786
+     - 10
+   * - fs_m40_low
+     - 2.1056
+     - 6
+   * - fs_m40_high
+     - 3.83751
+     - 6
+   * - fs_125_low
+     - 0.815733
+     - 9
+   * - fs_125_high
+     - 1.93136
+     - 10
+   * - ff_125_low
+     - 0.958356
+     - 9
+   * - ss_passives_bcs
+     - 0.461294
+     - 8
+   * - ff_passives_wcs
+     - 3.64827
+     - 8
 
 bootswitch_ron
 ~~~~~~~~~~~~~~
@@ -158,52 +358,6 @@ ota_gain
      - 72.9814
      - 84.7399
      - 81.6299
-
-cmfb_tran
-~~~~~~~~~
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - cmfb_ocm_error_mv
-     - cmfb_captures_to_20mv
-   * - sf_m40_low
-     - -0.938297
-     - 12
-   * - sf_m40_high
-     - -0.0487133
-     - 13
-   * - sf_m40_cross
-     - -0.0487133
-     - 13
-   * - sf_125_low
-     - -1.92995
-     - 13
-   * - sf_125_high
-     - -1.79404
-     - 14
-   * - fs_m40_low
-     - -0.54227
-     - 12
-   * - fs_m40_high
-     - 0.126027
-     - 12
-   * - fs_125_low
-     - -1.80396
-     - 14
-   * - fs_125_high
-     - -1.75109
-     - 14
-   * - ff_125_low
-     - -1.77929
-     - 14
-   * - ss_passives_bcs
-     - -2.1478
-     - 13
-   * - ff_passives_wcs
-     - 0.181904
-     - 13
 
 bias_op
 ~~~~~~~
@@ -326,7 +480,4 @@ bias_start
 Mismatch
 --------
 
-The fixed-seed mismatch run of the hold bench (10 seeds at tt and at ff_m40, ``crossed/mismatch.toml``
-with ``signoff sim crossed/mismatch.toml hold --corner tt,ff_m40``) was started with the rebuilt
-phase generator and stopped with it, so it has no figures. It stays open (``mismatch_hold`` on
-``signoff/pending``). The locked 30-seed runs of the test mode at tt are in the README.
+MISMATCH_PLACEHOLDER

@@ -150,7 +150,9 @@ half-scale replica of the OTA half circuit in bias, so the common mode settles w
 over mismatch. Half-width dummies on the C2 top plates take back the charge of the VCMREF-side
 switches, and the drawn block shields its C2 and CMC tracks from the clock tracks, because the
 floating C2 plates turn any clock coupling into a common-mode offset (`cmfb_tran`, 40 captures:
--1.67 to +0.34 mV over the corners in `signoff run signoff/cmfb.toml`).
++0.39 to +4.75 mV over the corners in `signoff run signoff/cmfb.toml` of commit 652a7a4). C2 is as
+large as C1, so that after a start with the control node at a rail half the error goes in each
+capture, although CMC also carries the OTA's large CMFB sinks.
 
 ## Blocks
 
@@ -161,12 +163,12 @@ floating C2 plates turn any clock coupling into a common-mode offset (`cmfb_tran
 | sampling capacitors | `xschem/cap_array.sch` | Cs = 2 pF a side, 16 cap_cmim units of 125 fF | `layout/cap_array.tcl`, 9849.8 um2 |
 | switches | `xschem/sample_switches.sch` | SUM reset, output reset, flip-around, VREF and VCM injection | schematic |
 | amplifier | `xschem/ota.sch` | fully differential PMOS-input folded cascode | `layout/ota.tcl`, 5337.5 um2 |
-| common-mode feedback | `xschem/cmfb.sch` | switched-capacitor CMFB, C1 = 250 fF, C2 = 100 fF | `layout/cmfb.tcl`, 1018.9 um2 |
+| common-mode feedback | `xschem/cmfb.sch` | switched-capacitor CMFB, C1 = C2 = 250 fF | `layout/cmfb.tcl`, 1164.9 um2 |
 | bias | `xschem/bias.sch` | mirrored cascode biases from IBIAS, VCM from an rppd divider across VREF | schematic |
 
 `spice/sample_hold.spice` connects the leaves. The sequencer (`doc/sequencer.rst`) is not built yet.
 The areas are `CELL.area_um2` of each block's own configuration (`signoff/CELL.toml`); the drawn core
-adds up to 32966.8 um2 (two bootswitches, the array, the OTA and the CMFB).
+adds up to 33112.8 um2 (two bootswitches, the array, the OTA and the CMFB).
 
 ### Layout
 
@@ -231,9 +233,10 @@ IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine `.ci/run` installs the Debi
 | command | what it does |
 |---|---|
 | `make` | netlists the leaves, runs the hold bench at tt, prints the held samples and SFDR, and writes `doc/hold.png` |
-| `make test` | the Tcl measurement tests, then `signoff run` on each configuration in `signoff/` |
+| `make test` | the Tcl measurement tests, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make layout` | runs the Magic Tcl script of each drawn block into `build/layout/CELL.gds` |
 | `make layout-png` | renders the layout pictures in `doc/` with KLayout's Python module (`$PYTHON_EXE`) |
 | `make crossed` | the block benches at the crossed corners of `crossed/crossed.toml`, outside CI (`doc/crossed_corners.rst`) |
+| `make mismatch` | the hold bench with 10 fixed mismatch seeds at tt and ff_m40, outside CI, and its table |
 
 While designing, `signoff sim signoff/gushold.toml BENCH --corner tt` runs one bench at one corner.
