@@ -33,3 +33,13 @@ C {lab_pin.sym} -20 100 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 20 70 0 0 {name=l14 lab=stack}
 C {lab_pin.sym} 20 100 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 20 130 0 0 {name=l16 lab=VSS}
+T {Stack node hold} 300 -20 0 0 0.3 0.3 {}
+T {With B low the stack node would float at VSS, and the next edge of A or B would kick it
+below VSS through the gate capacitance, so the drain above it sees more than VDD. The added
+device makes the node the output of an inverter on B, so it always has a driver.} 300 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 320 160 0 0 {name=M5 l=0.5u w='nwidth/2' ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {half the nmos width, so the node also stands the edge of A while held at VDD} 360 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 160 0 0 {name=l17 lab=B}
+C {lab_pin.sym} 340 130 0 0 {name=l18 lab=VDD}
+C {lab_pin.sym} 340 160 0 0 {name=l19 lab=VDD}
+C {lab_pin.sym} 340 190 0 0 {name=l20 lab=stack}

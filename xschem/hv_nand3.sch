@@ -46,3 +46,25 @@ C {lab_pin.sym} -20 200 0 0 {name=l21 lab=C}
 C {lab_pin.sym} 20 170 0 0 {name=l22 lab=lower}
 C {lab_pin.sym} 20 200 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 20 230 0 0 {name=l24 lab=VSS}
+T {Stack node hold} 400 -20 0 0 0.3 0.3 {}
+T {With B or C low an inner node would float at a rail, and the next edge would kick it past
+the rail through the gate capacitance, so the drain above it sees more than VDD. The small pmos
+make lower an inverter on C and upper a NAND2 of B and C, so every inner node has a driver.} 400 20 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 420 160 0 0 {name=M7 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {1u, as B and C are static mode lines} 460 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 400 160 0 0 {name=l25 lab=B}
+C {lab_pin.sym} 440 130 0 0 {name=l26 lab=VDD}
+C {lab_pin.sym} 440 160 0 0 {name=l27 lab=VDD}
+C {lab_pin.sym} 440 190 0 0 {name=l28 lab=upper}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 160 0 0 {name=M8 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as M7} 660 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 600 160 0 0 {name=l29 lab=C}
+C {lab_pin.sym} 640 130 0 0 {name=l30 lab=VDD}
+C {lab_pin.sym} 640 160 0 0 {name=l31 lab=VDD}
+C {lab_pin.sym} 640 190 0 0 {name=l32 lab=lower}
+C {sg13g2_pr/sg13_hv_pmos.sym} 820 160 0 0 {name=M9 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+T {as M7, holds upper while C is low and B is high} 860 120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 160 0 0 {name=l33 lab=C}
+C {lab_pin.sym} 840 130 0 0 {name=l34 lab=VDD}
+C {lab_pin.sym} 840 160 0 0 {name=l35 lab=VDD}
+C {lab_pin.sym} 840 190 0 0 {name=l36 lab=upper}

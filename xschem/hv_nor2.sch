@@ -33,3 +33,13 @@ C {lab_pin.sym} 80 20 0 0 {name=l13 lab=B}
 C {lab_pin.sym} 120 -10 0 0 {name=l14 lab=Y}
 C {lab_pin.sym} 120 20 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 120 50 0 0 {name=l16 lab=VSS}
+T {Stack node hold} 300 -260 0 0 0.3 0.3 {}
+T {With B high the stack node would float at VDD, and the next edge would kick it above VDD
+through the gate capacitance. The added nmos makes the node the output of an inverter on B,
+so it always has a driver.} 300 -220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 320 -80 0 0 {name=M5 l=0.6u w='pwidth/2' ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+T {half the pmos width, so the node also stands the edge of B as it turns} 360 -120 0 0 0.2 0.2 {}
+C {lab_pin.sym} 300 -80 0 0 {name=l17 lab=B}
+C {lab_pin.sym} 340 -110 0 0 {name=l18 lab=stack}
+C {lab_pin.sym} 340 -80 0 0 {name=l19 lab=VSS}
+C {lab_pin.sym} 340 -50 0 0 {name=l20 lab=VSS}

@@ -81,13 +81,18 @@ C {lab_pin.sym} 100 -130 0 0 {name=l901 lab=win_delay1}
 C {lab_pin.sym} 100 -70 0 0 {name=l902 lab=win_rc}
 C {sg13g2_pr/cap_cmim.sym} 300 -40 0 0 {name=Cwin_delay model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 T {54 fF} 330 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=Cwin_edge model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
+T {20 fF, so the edge of win_hv does not kick win_delay1 past the rails through the inverter} 530 -60 0 0 0.2 0.2 {}
+C {lab_pin.sym} 500 -70 0 0 {name=l905 lab=win_delay1}
+C {lab_pin.sym} 500 -10 0 0 {name=l906 lab=VSS}
 C {lab_pin.sym} 300 -70 0 0 {name=l903 lab=win_rc}
 C {lab_pin.sym} 300 -10 0 0 {name=l904 lab=VSS}
 T {Track gates} -100 240 0 0 0.3 0.3 {}
 T {trk falls on the rising CLK through the fast pull-down of the shifter, so it sets the sampling
 instant. trk_early_b uses the other shifter output, fast on the falling CLK, to end phi2.} -100 280 0 0 0.2 0.2 {}
-C {xschem/hv_nor2.sym} 0 400 0 0 {name=xtrack nwidth=2u pwidth=6u}
-T {2u pull-down for the sampling edge, the series pmos only start the track} -30 450 0 0 0.2 0.2 {}
+C {xschem/hv_nor2.sym} 0 400 0 0 {name=xtrack nwidth=2u pwidth=3u}
+T {2u pull-down for the sampling edge. The series pmos only start the track, and 3u of them
+kick trk less past VDD on the sampling edge than 6u did} -30 450 0 0 0.2 0.2 {}
 C {lab_pin.sym} -40 390 0 0 {name=l45 lab=clk_hv}
 C {lab_pin.sym} -40 410 0 0 {name=l46 lab=win_late_b}
 C {lab_pin.sym} 40 400 0 0 {name=l47 lab=trk}
@@ -246,22 +251,23 @@ C {lab_pin.sym} 1900 1120 0 0 {name=l151 lab=VSS}
 T {phi2 waits for every SEL_B} 2300 -60 0 0 0.3 0.3 {}
 T {Each non-overlap is mostly a poly RC, because that spreads less over the corners than
 gate delay does. The 0.6 ns at ff_m40 grows to 1.1 to 1.3 ns at ss_125.} 2300 -20 0 0 0.2 0.2 {}
-C {xschem/hv_nand2.sym} 2400 100 0 0 {name=xidle_in_rp nwidth=2u pwidth=2u}
-T {drives one NOR2 input} 2370 150 0 0 0.2 0.2 {}
+C {xschem/hv_nand2.sym} 2400 100 0 0 {name=xidle_in_rp nwidth=6u pwidth=2u}
+T {6u nmos hold idle_in_rp low while the inner pmos of xidle swings} 2370 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 90 0 0 {name=l152 lab=SEL_IN_B}
 C {lab_pin.sym} 2360 110 0 0 {name=l153 lab=SEL_RP_B}
 C {lab_pin.sym} 2440 100 0 0 {name=l154 lab=idle_in_rp}
 C {lab_pin.sym} 2400 60 0 0 {name=l155 lab=VDD}
 C {lab_pin.sym} 2400 140 0 0 {name=l156 lab=VSS}
-C {xschem/hv_nand2.sym} 2400 300 0 0 {name=xidle_rn_cm nwidth=2u pwidth=2u}
+C {xschem/hv_nand2.sym} 2400 300 0 0 {name=xidle_rn_cm nwidth=6u pwidth=2u}
 T {as xidle_in_rp} 2370 350 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 290 0 0 {name=l157 lab=SEL_RN_B}
 C {lab_pin.sym} 2360 310 0 0 {name=l158 lab=SEL_CM_B}
 C {lab_pin.sym} 2440 300 0 0 {name=l159 lab=idle_rn_cm}
 C {lab_pin.sym} 2400 260 0 0 {name=l160 lab=VDD}
 C {lab_pin.sym} 2400 340 0 0 {name=l161 lab=VSS}
-C {xschem/hv_nor2.sym} 2700 200 0 0 {name=xidle nwidth=2u pwidth=8u}
-T {8u series pmos, well below the 6 kohm of the RC} 2670 250 0 0 0.2 0.2 {}
+C {xschem/hv_nor2.sym} 2700 200 0 0 {name=xidle nwidth=1u pwidth=8u}
+T {8u series pmos, well below the 6 kohm of the RC. 1u nmos, as the falling edge is not timed
+and a fast one kicks the NAND2 outputs through the 8u inner pmos} 2670 250 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2660 190 0 0 {name=l162 lab=idle_in_rp}
 C {lab_pin.sym} 2660 210 0 0 {name=l163 lab=idle_rn_cm}
 C {lab_pin.sym} 2740 200 0 0 {name=l164 lab=phi1_idle}
@@ -347,3 +353,18 @@ C {lab_pin.sym} 3600 370 0 0 {name=l213 lab=VSS}
 C {sg13g2_pr/cap_cpara.sym} 3700 340 0 0 {name=Cwire12 model=cparasitic C=20f spiceprefix=X}
 C {lab_pin.sym} 3700 310 0 0 {name=l214 lab=SEL_CM_B}
 C {lab_pin.sym} 3700 370 0 0 {name=l215 lab=VSS}
+T {Mode line loads} 600 -560 0 0 0.3 0.3 {}
+T {MODE is static for a whole capture, so its lines take 53 fF each. The slow edge and the load
+keep the NAND3 inner nodes and the shifter outputs from being kicked past the rails.} 600 -520 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 600 -420 0 0 {name=Cmode1 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 600 -450 0 0 {name=l910 lab=mode1_hv}
+C {lab_pin.sym} 600 -390 0 0 {name=l911 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 750 -420 0 0 {name=Cmode2 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 750 -450 0 0 {name=l912 lab=mode1_hv_b}
+C {lab_pin.sym} 750 -390 0 0 {name=l913 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 900 -420 0 0 {name=Cmode3 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 900 -450 0 0 {name=l914 lab=mode0_hv}
+C {lab_pin.sym} 900 -390 0 0 {name=l915 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 1050 -420 0 0 {name=Cmode4 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 1050 -450 0 0 {name=l916 lab=mode0_hv_b}
+C {lab_pin.sym} 1050 -390 0 0 {name=l917 lab=VSS}
