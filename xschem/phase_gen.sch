@@ -273,8 +273,8 @@ C {lab_pin.sym} 2660 210 0 0 {name=l163 lab=idle_rn_cm}
 C {lab_pin.sym} 2740 200 0 0 {name=l164 lab=phi1_idle}
 C {lab_pin.sym} 2700 160 0 0 {name=l165 lab=VDD}
 C {lab_pin.sym} 2700 240 0 0 {name=l166 lab=VSS}
-C {sg13g2_pr/rppd.sym} 2900 200 0 0 {name=Rphi1_off w=0.5e-6 l=12e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {12u for 0.6 ns from phi1 off to phi2 on at ff_m40} 2930 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2900 200 0 0 {name=Rphi1_off w=0.5e-6 l=14e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {14u for 0.6 ns from phi1 off to phi2 on at ff_m40, with the 6u idle NAND2s} 2930 180 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2900 170 0 0 {name=l167 lab=phi1_idle}
 C {lab_pin.sym} 2900 230 0 0 {name=l168 lab=phi1_off}
 C {sg13g2_pr/cap_cmim.sym} 3100 260 0 0 {name=Cphi1_off model=cap_cmim w=3.78e-6 l=3.78e-6 m=1 spiceprefix=X}
