@@ -82,7 +82,7 @@ C {lab_pin.sym} 100 -70 0 0 {name=l902 lab=win_rc}
 C {sg13g2_pr/cap_cmim.sym} 300 -40 0 0 {name=Cwin_delay model=cap_cmim w=6e-6 l=6e-6 m=1 spiceprefix=X}
 T {54 fF} 330 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 500 -40 0 0 {name=Cwin_edge model=cap_cmim w=4.5e-6 l=4.5e-6 m=1 spiceprefix=X}
-T {20 fF, so the edge of win_hv does not kick win_delay1 past the rails through the inverter} 530 -60 0 0 0.2 0.2 {}
+T {30 fF, so the edge of win_hv does not kick win_delay1 past the rails through the inverter} 530 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 500 -70 0 0 {name=l905 lab=win_delay1}
 C {lab_pin.sym} 500 -10 0 0 {name=l906 lab=VSS}
 C {lab_pin.sym} 300 -70 0 0 {name=l903 lab=win_rc}
@@ -252,7 +252,7 @@ T {phi2 waits for every SEL_B} 2300 -60 0 0 0.3 0.3 {}
 T {Each non-overlap is mostly a poly RC, because that spreads less over the corners than
 gate delay does. The 0.6 ns at ff_m40 grows to 1.1 to 1.3 ns at ss_125.} 2300 -20 0 0 0.2 0.2 {}
 C {xschem/hv_nand2.sym} 2400 100 0 0 {name=xidle_in_rp nwidth=6u pwidth=2u}
-T {6u nmos hold idle_in_rp low while the inner pmos of xidle swings} 2370 150 0 0 0.2 0.2 {}
+T {6u nmos holds idle_in_rp low while the inner pmos of xidle swings} 2370 150 0 0 0.2 0.2 {}
 C {lab_pin.sym} 2360 90 0 0 {name=l152 lab=SEL_IN_B}
 C {lab_pin.sym} 2360 110 0 0 {name=l153 lab=SEL_RP_B}
 C {lab_pin.sym} 2440 100 0 0 {name=l154 lab=idle_in_rp}
@@ -354,7 +354,7 @@ C {sg13g2_pr/cap_cpara.sym} 3700 340 0 0 {name=Cwire12 model=cparasitic C=20f sp
 C {lab_pin.sym} 3700 310 0 0 {name=l214 lab=SEL_CM_B}
 C {lab_pin.sym} 3700 370 0 0 {name=l215 lab=VSS}
 T {Mode line loads} 600 -560 0 0 0.3 0.3 {}
-T {MODE is static for a whole capture, so its lines take 53 fF each. The slow edge and the load
+T {MODE is static for a whole capture, so its lines take 80 fF each. The slow edge and the load
 keep the NAND3 inner nodes and the shifter outputs from being kicked past the rails.} 600 -520 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 600 -420 0 0 {name=Cmode1 model=cap_cmim w=7.3e-6 l=7.3e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 600 -450 0 0 {name=l910 lab=mode1_hv}

@@ -123,6 +123,45 @@ series stacks (NAND3 and NOR2) and the output of a NAND2 fed by two sharp driver
 a rail the same way, up to 4.17 V |Vds|. The kicks clamped by junctions are not rated by the kit, so
 they count against the 3.63 V rule.
 
+The third attempt worked on phase_gen alone. A series stack node floats at a rail once the device
+below it turns off, and the next edge next to it kicks it past that rail through the gate capacitance.
+The worst case was the NAND3 of SEL_CM when MODE went from 11 to 00: both mode lines fell together
+and left the inner nodes at -0.56 V under an output at VDD. Each inner node of hv_nand2, hv_nand3 and
+hv_nor2 now has a device that makes it the output of an inverter on the gate below it (a NAND2 of B and
+C for the upper NAND3 node), so it is always driven. The mode lines take 80 fF each, which slows their
+edges and holds them against the coupling from the NAND3 loads. Two more kicks moved once the stacks
+were held. The NOR2 that collects the idle NAND2s pulled idle_in_rp to -0.66 V through its 8u inner
+pmos, so the idle NAND2s got 6u nmos and the NOR2 1u nmos (its falling edge is not timed). The 6u
+NAND2s shortened the hold non-overlap at ff_m40 to 0.53 ns, so Rphi1_off went from 12 to 14 um. The
+TRK gate got 3u pmos in place of 6u, and the inverter that drives the WIN RC got 30 fF of its own load.
+Wider idle NAND2s (10u) only moved the kick to SEL_IN_B.
+
+The stress run of these changes (`signoff sim --out build/dbg/stress signoff/gushold.toml stress
+--corner ff_m40 --at temp=-40`, before the Rphi1_off change) reads:
+
+| record | before | after | worst devices after |
+| --- | --- | --- | --- |
+| power-up | -0.536 V (xsel_cm.xm4, 4.17 V) | -0.260 V | xidle_in_rp.xm1, xm2, xm3, xidle.xm3, xm4 |
+| rail start, CMC at VSS | -0.666 V | -0.684 V | xcmfb.x10, x5, xsw.xmfbnn, xmfbpn, xmrpnn |
+| rail start, CMC at VDD | -0.536 V (xsel_cm.xm4) | -0.396 V | xcmfb.x1, x13, x9, x8, xsw.xmfbnn |
+
+What is left in phase_gen is the Miller kick of a gate output by its own fast input edge, 0.18 to
+0.26 V past the rail:
+
+| kick | peak past the rail | devices |
+| --- | --- | --- |
+| idle_in_rp below VSS as phi1_idle falls through the 8u inner pmos of xidle | 0.22 V | xidle_in_rp.xm1 to xm3 (3.89 V) |
+| phi1_idle above VDD as idle_in_rp rises | 0.22 V | xidle.xm3, xm4 (3.85 V) |
+| trk above VDD on the sampling edge, and the xtrack stack with it | 0.19 V | xtrack.xm3 to xm5, xphi1e_gate.xm3 (3.82 to 3.83 V) |
+| the SEL NAND3 outputs below VSS as phi1 falls | 0.19 V | xsel_*.xm1 to xm3 and their inverters (3.81 to 3.82 V) |
+| phi1e_n below VSS as trk falls | 0.18 V | xphi1e_gate.xm1, xm2, xphi1e_drive.xm1 (3.81 V) |
+
+These edges are timed (the sampling edge, phi1 off, phi2 on), so they were not slowed. The rail-start
+records are set by the CMFB and by the bottom plates, which sit at VDD when phi2 opens and are kicked
+to 3.87 V. Lengthening the 0.45 um nmos of sample_switches to 0.6 um would only bring them to -0.24 V,
+the margin of the 150/0.6 um bootswitch device on the same plates, and would load the PHI2 and SEL
+drivers 1.8 times as much, so it was not done.
+
 ## Test-mode readback short at the slow corners
 The first corner run of selftest read a gain error of -0.57% at ss_m40, and at ss_125 the shorted input
 held -71 mV, so the capture check failed there. The bottom plates settle to their reference through Cs
