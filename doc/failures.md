@@ -136,31 +136,48 @@ NAND2s shortened the hold non-overlap at ff_m40 to 0.53 ns, so Rphi1_off went fr
 TRK gate got 3u pmos in place of 6u, and the inverter that drives the WIN RC got 30 fF of its own load.
 Wider idle NAND2s (10u) only moved the kick to SEL_IN_B.
 
-The stress run of these changes (`signoff sim --out build/dbg/stress signoff/gushold.toml stress
---corner ff_m40 --at temp=-40`, before the Rphi1_off change) reads:
+The stress run of c451cfc (`signoff sim --out build/dbg/stress signoff/gushold.toml stress
+--corner ff_m40 --at temp=-40`) reads:
 
-| record | before | after | worst devices after |
+| record | before (8ba8ced) | after (c451cfc) | worst devices after |
 | --- | --- | --- | --- |
-| power-up | -0.536 V (xsel_cm.xm4, 4.17 V) | -0.260 V | xidle_in_rp.xm1, xm2, xm3, xidle.xm3, xm4 |
-| rail start, CMC at VSS | -0.666 V | -0.684 V | xcmfb.x10, x5, xsw.xmfbnn, xmfbpn, xmrpnn |
+| power-up | -0.536 V (xsel_cm.xm4, 4.17 V) | -0.264 V | xidle_in_rp.xm1, xm2, xm3, xidle.xm3, xm4 |
+| rail start, CMC at VSS | -0.666 V | -0.674 V | xcmfb.x10, x5, xsw.xmfbnn, xmfbpn, xmrpnn |
 | rail start, CMC at VDD | -0.536 V (xsel_cm.xm4) | -0.396 V | xcmfb.x1, x13, x9, x8, xsw.xmfbnn |
 
-What is left in phase_gen is the Miller kick of a gate output by its own fast input edge, 0.18 to
-0.26 V past the rail:
+What is left in phase_gen is the Miller kick of a gate output by a fast edge next to it:
 
-| kick | peak past the rail | devices |
+| kick | worst device voltage | devices |
 | --- | --- | --- |
-| idle_in_rp below VSS as phi1_idle falls through the 8u inner pmos of xidle | 0.22 V | xidle_in_rp.xm1 to xm3 (3.89 V) |
-| phi1_idle above VDD as idle_in_rp rises | 0.22 V | xidle.xm3, xm4 (3.85 V) |
-| trk above VDD on the sampling edge, and the xtrack stack with it | 0.19 V | xtrack.xm3 to xm5, xphi1e_gate.xm3 (3.82 to 3.83 V) |
-| the SEL NAND3 outputs below VSS as phi1 falls | 0.19 V | xsel_*.xm1 to xm3 and their inverters (3.81 to 3.82 V) |
-| phi1e_n below VSS as trk falls | 0.18 V | xphi1e_gate.xm1, xm2, xphi1e_drive.xm1 (3.81 V) |
+| idle_in_rp below VSS as phi1_idle falls through the 8u inner pmos of xidle | 3.89 V | xidle_in_rp.xm1 to xm3 |
+| phi1_idle above VDD as idle_in_rp rises | 3.85 V | xidle.xm3, xm4 |
+| trk above VDD on the sampling edge, and the xtrack stack with it | 3.82 V | xtrack.xm3 to xm5, xphi1e_gate.xm3 |
+| the SEL NAND3 outputs below VSS as phi1 falls | 3.81 to 3.82 V | xsel_*.xm1 to xm3 and their inverters |
+| phi1e_n below VSS as trk falls | 3.81 V | xphi1e_gate.xm1, xm2, xphi1e_drive.xm1 |
 
 These edges are timed (the sampling edge, phi1 off, phi2 on), so they were not slowed. The rail-start
 records are set by the CMFB and by the bottom plates, which sit at VDD when phi2 opens and are kicked
 to 3.87 V. Lengthening the 0.45 um nmos of sample_switches to 0.6 um would only bring them to -0.24 V,
 the margin of the 150/0.6 um bootswitch device on the same plates, and would load the PHI2 and SEL
 drivers 1.8 times as much, so it was not done.
+
+The phase_gen bench (`signoff sim signoff/gushold.toml phase_gen --corner tt,ss_125,ss_m40,ff_m40`)
+and the hold bench at tt and ss_125 read, before (8ba8ced) and after (c451cfc):
+
+| figure | tt before | tt after | ss_125 before | ss_125 after | ff_m40 before | ff_m40 after |
+| --- | --- | --- | --- | --- | --- | --- |
+| clk_phi1e_ns | 0.647 | 0.610 | 1.040 | 0.981 | 0.439 | 0.413 |
+| clk_phi1e_vddl_ps_per_mv | 0.389 | 0.387 | 0.879 | 0.858 | 0.188 | 0.180 |
+| clk_phi2_ns | 2.352 | 2.343 | 3.641 | 3.605 | 1.650 | 1.652 |
+| nonoverlap_hold_ns | 0.830 | 0.778 | 1.264 | 1.158 | 0.592 | 0.563 |
+| nonoverlap_track_ns | 0.808 | 0.937 | 1.133 | 1.285 | 0.610 | 0.725 |
+| hold aperture_ns | 0.355 | 0.316 | 0.441 | 0.378 | | |
+| hold sfdr_db | 93.0 | 86.3 | 84.6 | 86.4 | | |
+
+At ss_m40 clk_phi2_ns stays at 2.60 ns. The SFDR at tt fell by 6.7 dB while the held samples fit
+the input better than before (7.2 uV rms against 12.0 uV). The spurs that rose are in bins 1, 6 and 8,
+and their cause was not traced. The test mode at ss_125 reads a gain error of -0.237% (-0.222% before)
+and a shorted-input readback of -0.49 mV (-0.42 mV before).
 
 ## Test-mode readback short at the slow corners
 The first corner run of selftest read a gain error of -0.57% at ss_m40, and at ss_125 the shorted input
