@@ -145,6 +145,10 @@ The stress run of c451cfc (`signoff sim --out build/dbg/stress signoff/gushold.t
 | rail start, CMC at VSS | -0.666 V | -0.674 V | xcmfb.x10, x5, xsw.xmfbnn, xmfbpn, xmrpnn |
 | rail start, CMC at VDD | -0.536 V (xsel_cm.xm4) | -0.396 V | xcmfb.x1, x13, x9, x8, xsw.xmfbnn |
 
+At 125 C (`--at temp=125`, no earlier run finished there) the same commit reads -0.278 V at power-up
+(xidle_in_rp.xm1, 3.91 V), -0.755 V in the start with CMC at VSS (xcmfb.x10 and x5, 4.05 V) and -0.373 V
+with CMC at VDD (xcmfb.x1).
+
 What is left in phase_gen is the Miller kick of a gate output by a fast edge next to it:
 
 | kick | worst device voltage | devices |
