@@ -183,6 +183,20 @@ the input better than before (7.2 uV rms against 12.0 uV). The spurs that rose a
 and their cause was not traced. The test mode at ss_125 reads a gain error of -0.237% (-0.222% before)
 and a shorted-input readback of -0.49 mV (-0.42 mV before).
 
+The CMFB part of the rail starts was tried on the extraction with the 250 fF C2, in 300 ns runs of
+both rail starts at ff_m40 and -40 C. A 30 kohm resistor between each C2 bottom plate and its switches
+keeps every CMFB node inside the rails (the C2 top plates stay above 0.14 V), because the plate then
+moves slowly while MNRP holds the top plate at VCMREF. Its time constant with 250 fF is 7.5 ns, about
+the length of phi1e, so the charge sharing with C1 would lose most of what the larger C2 gained for
+the start-up. A resistor in the VCM path alone only moves the kick to the bottom plate, which then
+falls to -0.8 V in the start from the VDD rail. Neither was kept. Even with the 30 kohm resistor, 176
+of the 356 devices exceed a rating somewhere in those two starts, 38 of them by more than 0.2 V and
+109 by 0.05 to 0.2 V. Most are gates whose output is kicked past the rail by its own input edge
+through the gate-drain capacitance, and the list reaches the bench fixture's standard cells, whose
+flip-flops see 1.52 V on a 1.32 V VDDL against the 1.5 V rating. A margin of zero against a rating
+equal to the supply maximum therefore asks that no node driven rail to rail ever crosses a rail, which
+no gate here does, so the row stays unmet after the three attempts.
+
 ## Test-mode readback short at the slow corners
 The first corner run of selftest read a gain error of -0.57% at ss_m40, and at ss_125 the shorted input
 held -71 mV, so the capture check failed there. The bottom plates settle to their reference through Cs
