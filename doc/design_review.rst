@@ -220,7 +220,10 @@ Review of the first transistor build
      - serious
      - stress steps MODE through 00, 01, 10 and 11 after power-up, and adds the starts with the CMFB
        control at VSS and at VDD. cap_cmim is not judged, and the deck says why (the kit's process
-       specification gives only a 15 V minimum breakdown).
+       specification gives only a 15 V minimum breakdown). Three attempts took the margin from
+       -1.05 V to about -0.7 V, and phase_gen's stack nodes are now driven, but every rail-to-rail
+       edge still kicks its node past a rail, so the row stands unmet with its ``out_of_reach``
+       records (``doc/failures.md``).
      - ``stress-4.5`` to ``stress-4.7`` (worst of several records); the stress row at ff_m40, -40 and
        125 C.
 
