@@ -22,11 +22,11 @@ Results
 No block stopped working or missed its budget at any crossing, so no case was added to a
 configuration of its own. The smallest margins are these:
 
-- phase_gen: CLK to phi2 3.50 ns at ss_passives_bcs (budget 4 ns at ss), non-overlap 0.67 ns at
-  sf_m40_high and ff_passives_wcs (row 0.5 ns). The CLK-to-phi1e sensitivity to VDDL reaches
-  1.92 ps/mV at sf_m40_cross, where the slow level-shifter pull-down sees the lowest VDDL, against
-  the 0.5 ps/mV aim, which the locked corners miss too (1.30 ps/mV at ss_m40).
-- selftest: gain error -0.159% at fs_125_high (row 0.5%), shorted-input readback -0.067 mV at
+- phase_gen: CLK to phi2 3.45 ns at ss_passives_bcs (budget 4 ns at ss), non-overlap 0.64 ns at
+  fs_m40_high (row 0.5 ns). The CLK-to-phi1e sensitivity to VDDL reaches 1.82 ps/mV at
+  sf_m40_cross, where the slow level-shifter pull-down sees the lowest VDDL, against the 0.5 ps/mV
+  aim, which the locked corners miss too (1.23 ps/mV at ss_m40).
+- selftest: gain error -0.157% at fs_125_high (row 0.5%), shorted-input readback -0.078 mV at
   ss_passives_bcs (row 10 mV).
 - The OTA's gain at +-0.4 V of swing, 71.2 dB at fs_125_low (budget 66 dB), the bootswitch's largest
   Ron, 26.5 ohm at ss_passives_bcs (budget 30 ohm), the CMFB's settled common-mode error, 3.84 mV
@@ -45,12 +45,10 @@ Runs, each ``signoff sim crossed/crossed.toml BENCH`` at every corner of that fi
    * - bench
      - commit
      - netlists
-   * - ``phase_gen``
-     - c7ce080
-     - schematic, the same phase generator as this commit
-   * - ``selftest``
-     - 652a7a4
-     - whole circuit, drawn blocks extracted with fingers merged (``make pex``)
+   * - ``phase_gen``, ``selftest``
+     - db03247
+     - phase_gen schematic; selftest on the whole circuit with the drawn blocks extracted and their
+       fingers merged (``make pex``)
    * - ``cmfb_tran``
      - 652a7a4
      - CMFB (C2 of 250 fF) and OTA extracted, fingers merged
@@ -78,89 +76,89 @@ phase_gen
      - edge_ns
      - clk_phi1e_vddl_ps_per_mv
    * - sf_m40_low
-     - 0.6987
-     - 2.2712
-     - 0.7812
-     - 0.793
-     - 0.233034
-     - 1.1725
+     - 0.6607
+     - 2.2672
+     - 0.74582
+     - 0.9168
+     - 0.246892
+     - 1.1165
    * - sf_m40_high
-     - 0.5042
-     - 1.855
-     - 0.6793
-     - 0.7131
-     - 0.198775
-     - 0.2815
+     - 0.4751
+     - 1.8577
+     - 0.64907
+     - 0.84138
+     - 0.209024
+     - 0.2775
    * - sf_m40_cross
-     - 0.6966
-     - 2.0474
-     - 0.6794
-     - 0.7144
-     - 0.198851
-     - 1.9205
+     - 0.6587
+     - 2.041
+     - 0.64883
+     - 0.8412
+     - 0.208827
+     - 1.816
    * - sf_125_low
-     - 0.9219
-     - 3.2318
-     - 1.1119
-     - 0.9995
-     - 0.350889
-     - 0.8135
+     - 0.8688
+     - 3.1928
+     - 1.01507
+     - 1.14525
+     - 0.352906
+     - 0.7845
    * - sf_125_high
-     - 0.7106
-     - 2.6588
-     - 0.9481
-     - 0.8911
-     - 0.295053
-     - 0.2885
+     - 0.6678
+     - 2.6359
+     - 0.87164
+     - 1.0381
+     - 0.298992
+     - 0.28
    * - fs_m40_low
-     - 0.65072
-     - 2.255
-     - 0.7774
-     - 0.7724
-     - 0.263224
-     - 0.638
+     - 0.6146
+     - 2.2547
+     - 0.74007
+     - 0.88964
+     - 0.287893
+     - 0.623
    * - fs_m40_high
-     - 0.50172
-     - 1.8812
-     - 0.6756
-     - 0.6929
-     - 0.226988
-     - 0.199
+     - 0.47143
+     - 1.8846
+     - 0.64374
+     - 0.8136
+     - 0.248007
+     - 0.1985
    * - fs_125_low
-     - 0.89153
-     - 3.2355
-     - 1.1073
-     - 0.979
-     - 0.387898
-     - 0.5125
+     - 0.8385
+     - 3.2029
+     - 1.01011
+     - 1.1192
+     - 0.40229
+     - 0.507
    * - fs_125_high
-     - 0.7097
-     - 2.6946
-     - 0.9456
-     - 0.8722
-     - 0.329317
-     - 0.212
+     - 0.6652
+     - 2.6736
+     - 0.86836
+     - 1.0128
+     - 0.343905
+     - 0.2055
    * - ff_125_low
-     - 0.8044
-     - 2.9512
-     - 1.0312
-     - 0.9475
-     - 0.326852
-     - 0.472
+     - 0.7566
+     - 2.922
+     - 0.9455
+     - 1.0931
+     - 0.333683
+     - 0.475
    * - ss_passives_bcs
-     - 1.0157
-     - 3.502
-     - 1.1479
-     - 0.9492
-     - 0.401151
-     - 0.87
+     - 0.9562
+     - 3.4544
+     - 1.03347
+     - 1.0804
+     - 0.409986
+     - 0.846
    * - ff_passives_wcs
-     - 0.4501
-     - 1.7411
-     - 0.6721
-     - 0.7475
-     - 0.19413
-     - 0.1835
+     - 0.4235
+     - 1.7525
+     - 0.65249
+     - 0.889
+     - 0.206548
+     - 0.1785
 
 selftest
 ~~~~~~~~
@@ -172,40 +170,40 @@ selftest
      - gain_error_pct
      - short_mv
    * - sf_m40_low
-     - -0.1195
+     - -0.1216
      - -0.002
    * - sf_m40_high
-     - -0.1381
+     - -0.1403
      - -0.003
    * - sf_m40_cross
-     - -0.1398
+     - -0.1382
      - -0.003
    * - sf_125_low
-     - -0.1150
-     - -0.041
+     - -0.1164
+     - -0.049
    * - sf_125_high
-     - -0.1364
+     - -0.1359
      - -0.003
    * - fs_m40_low
-     - -0.1455
+     - -0.1453
      - -0.003
    * - fs_m40_high
-     - -0.1565
+     - -0.1545
      - -0.003
    * - fs_125_low
-     - -0.1287
-     - -0.015
+     - -0.1294
+     - -0.017
    * - fs_125_high
-     - -0.1588
+     - -0.1571
      - -0.003
    * - ff_125_low
-     - -0.1122
+     - -0.1128
      - -0.004
    * - ss_passives_bcs
-     - -0.1418
-     - -0.067
+     - -0.1460
+     - -0.078
    * - ff_passives_wcs
-     - -0.1291
+     - -0.1297
      - -0.003
 
 cmfb_tran
