@@ -478,4 +478,135 @@ bias_start
 Mismatch
 --------
 
-MISMATCH_PLACEHOLDER
+The hold bench was run with 10 fixed mismatch seeds at tt and at ff_m40, the corner with the
+shortest aperture (``make mismatch``, that is ``signoff sim crossed/mismatch.toml hold --corner
+tt,ff_m40`` with ``crossed/mismatch.toml``, at commit db03247, outside CI). The table is written by
+``tclsh scripts/mismatch_table.tcl`` from the run folders. The last column is the reading with the
+largest distance of the output common mode from VCM over the whole run.
+
+Every seed holds all 32 samples. SFDR stays between 83.5 and 94.1 dB (row 66 dB, stretch 72 dB). At
+tt the seeds spread it over about 4 dB, as much as the nominal run moved with the last phase_gen
+change, because at this level the 32-point spectrum shows no harmonic structure. The fitted aperture
+moves by less than 10 ps with mismatch (0.313 to 0.320 ns at tt, 0.243 to 0.247 ns at ff_m40), so
+its spread comes from the corners, not from mismatch. The output common mode stays within 9 mV of
+VCM (row 20 mV), about 4 mV higher at ff_m40 than at tt, which is the settled CMFB error of the
+block (``cmfb_tran``). The locked 30-seed runs of the test mode at tt are in the README.
+
+.. list-table::
+   :header-rows: 1
+
+   * - run
+     - held_samples
+     - sfdr_db
+     - aperture_ns
+     - common mode - VCM, worst (mV)
+   * - tt
+     - 32
+     - 86.777
+     - 0.3163
+     - 4.0
+   * - tt_sample_1
+     - 32
+     - 83.542
+     - 0.3172
+     - 5.1
+   * - tt_sample_2
+     - 32
+     - 86.038
+     - 0.3161
+     - 5.2
+   * - tt_sample_3
+     - 32
+     - 83.729
+     - 0.3147
+     - 4.7
+   * - tt_sample_4
+     - 32
+     - 87.021
+     - 0.3133
+     - 2.3
+   * - tt_sample_5
+     - 32
+     - 87.068
+     - 0.3186
+     - 4.6
+   * - tt_sample_6
+     - 32
+     - 87.537
+     - 0.3147
+     - 3.9
+   * - tt_sample_7
+     - 32
+     - 86.034
+     - 0.3202
+     - 4.3
+   * - tt_sample_8
+     - 32
+     - 88.407
+     - 0.3136
+     - 4.1
+   * - tt_sample_9
+     - 32
+     - 86.763
+     - 0.3150
+     - 5.3
+   * - tt_sample_10
+     - 32
+     - 87.839
+     - 0.3195
+     - -3.8
+   * - ff_m40
+     - 32
+     - 88.128
+     - 0.2445
+     - 7.7
+   * - ff_m40_sample_1
+     - 32
+     - 89.565
+     - 0.2448
+     - 8.3
+   * - ff_m40_sample_2
+     - 32
+     - 92.494
+     - 0.2444
+     - 8.9
+   * - ff_m40_sample_3
+     - 32
+     - 91.425
+     - 0.2437
+     - 8.1
+   * - ff_m40_sample_4
+     - 32
+     - 88.077
+     - 0.2430
+     - 5.9
+   * - ff_m40_sample_5
+     - 32
+     - 90.714
+     - 0.2460
+     - 8.4
+   * - ff_m40_sample_6
+     - 32
+     - 94.121
+     - 0.2438
+     - 7.3
+   * - ff_m40_sample_7
+     - 32
+     - 89.576
+     - 0.2468
+     - 7.9
+   * - ff_m40_sample_8
+     - 32
+     - 84.730
+     - 0.2431
+     - 7.7
+   * - ff_m40_sample_9
+     - 32
+     - 93.849
+     - 0.2437
+     - 8.8
+   * - ff_m40_sample_10
+     - 32
+     - 91.509
+     - 0.2464
+     - 5.0
