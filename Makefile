@@ -76,8 +76,8 @@ hold: netlists layout pex
 tcltest:
 	tclsh tests/all.tcl
 
-# The configurations run side by side: the block ones are short and fill the cores
-# that the long whole-circuit transients leave idle near the end of their run.
+# The configurations run side by side, so the short block ones share the cores with
+# the whole-circuit run instead of waiting for it.
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 .PHONY: $(SIGNOFF_RUNS)
 
