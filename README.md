@@ -34,66 +34,73 @@ estimated wire loads. The corners are tt (3.3 V, 27 C), ss_125 and ss_m40 (2.97 
 (3.63 V), with VDDL at 1.08 to 1.32 V, and the worst corner is given. The noise figures are estimates
 from .noise, as the specification defines them.
 
-The column "first build" is the whole run of commit 7399b3b, with every block a schematic. The
-column "drawn" is the clean-clone run of `make test` at commit 5de8994, which differs from this
-commit only in phase_gen (a rebuilt clock path, taken out again because it failed at power-up, see
-`doc/failures.md`). Its gushold configuration ended SIGNOFF FAIL with that phase_gen: selftest lost
-its operating point at ss_m40 and at 2 of the 30 tt seeds, and startup failed at ss_125 and ff_m40.
-The stress run at 125 C was stopped unfinished. The column "this commit" holds the
-runs of commit 831052e with the phase_gen of this commit (`signoff sim signoff/gushold.toml BENCH
---corner ...`): hold at every corner, selftest at every corner with the 30 tt seeds, startup at ss_125, ss_m40 (VDDL
-1.32 V) and ff_m40, and phase_gen at tt, ss_125 and ff_m40. A whole run of this commit was not made
-in this session.
+The column "schematic" is the whole run of commit 7399b3b, the first build, with every block a
+schematic. The column "extracted" is the clean-clone run of `.ci/run` (`make test`) at commit
+24528b0, in which the gushold configuration ended SIGNOFF OPEN and every block configuration SIGNOFF
+PASS. The commits after it change only documentation, comments, and the stress row's
+`out_of_reach` records and pending reason.
 
-| row | limit | first build | drawn (5de8994) | this commit | where |
-|---|---|---|---|---|---|
-| held samples (function_tt, function) | 32 of 32 | 32 | 32 | 32 | every corner run |
-| SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | 85.5 dB | 82.3 dB | ss_m40 |
-| aperture (the project's row) | within 0.5 ns | 0.84 to 1.69 ns (no row then) | -0.06 to 0.07 ns | 0.27 to 0.44 ns | ff_m40 to ss_125 |
-| settling 50 ns after the hold edge | within 0.5 mV | 0.012 mV | 0.0085 mV | | ss_125 |
-| droop over 10 us at 125 C | within 0.5 mV | -0.009 mV | -0.0058 mV | | ss_125 |
-| OTA phase margin in hold | >= 60 deg | 81.1 deg | 80.5 deg | | ss_125 |
-| CMFB loop phase margin | >= 55 deg | 88.2 deg | 87.9 deg | | ss_m40 |
-| held noise at 125 C (noise) | <= 200 uV | 180.0 uV | 175.0 uV | | ff_m40 |
-| held noise at 125 C, schematic netlists (noise_schematic) | <= 200 uV | 180.0 uV | 183.3 uV | | ff_m40 |
-| test-mode gain error | within 0.5% | -0.161% | -0.334% | -0.222% | ss_125 |
-| test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | no figure (2 seeds lost their operating point) | -0.144% | tt |
-| shorted-input readback | within 10 mV | -0.09 mV | -0.94 mV | -0.42 mV | ss_125 |
-| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | no figure (2 seeds lost their operating point) | -3.11 mV | tt |
-| supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.56 mW | 2.56 mW | tt |
-| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 1540 ns; no figure at ff_m40 | 1380 ns; no figure at ff_m40 (unmet) | tt (drawn), ss_125 (this commit) |
-| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.65 V (-40 C) | not run | ff_m40 |
-| model agreement, model SNDR, sequencer and flow rows | | not built | not built | not built | |
+| row | limit | schematic (7399b3b) | extracted (24528b0) | worst corner |
+|---|---|---|---|---|
+| held samples (function_tt, function) | 32 of 32 | 32 | 32 | every corner |
+| SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | 86.6 dB | ss_m40 |
+| aperture (the project's row) | within 0.5 ns | 0.84 to 1.69 ns (no row then) | 0.24 to 0.38 ns | ss_125 |
+| settling 50 ns after the hold edge | within 0.5 mV | 0.012 mV | -0.0126 mV | ss_125 |
+| droop over 10 us at 125 C | within 0.5 mV | -0.009 mV | 0.0095 mV | ff_m40 |
+| OTA phase margin in hold | >= 60 deg | 81.1 deg | 80.5 deg | ss_125 |
+| CMFB loop phase margin | >= 55 deg | 88.2 deg | 87.9 deg | ss_m40 |
+| held noise at 125 C (noise) | <= 200 uV | 180.0 uV | 175.0 uV | ff_m40 |
+| held noise at 125 C, schematic netlists (noise_schematic) | <= 200 uV | 180.0 uV | 183.3 uV | ff_m40 |
+| test-mode gain error | within 0.5% | -0.161% | -0.237% | ss_125 |
+| test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | -0.145% | tt |
+| shorted-input readback | within 10 mV | -0.09 mV | -0.49 mV | ss_125 |
+| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | -5.33 mV | tt |
+| supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.57 mW | tt |
+| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 820 ns | ff_m40 |
+| device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.804 V (125 C), -0.725 V (-40 C), unmet | ff_m40 |
+| model agreement, model SNDR, sequencer and flow rows | | not built | not built | |
 
 Moves of more than a tenth of a row's margin against the first build, and what was found for them:
 
+- start-up, 1700 to 820 ns: C2 of the CMFB is 250 fF in place of 100 fF, so the start with the control
+  node at VDD no longer leaves the outputs at 0 V for 1.6 us (`doc/failures.md`).
 - noise, 180.0 to 175.0 uV at ff_m40 (83.8 uV sampled, 153.7 uV from the OTA): the extracted blocks
   replace the schematic's estimated wire loads. noise_schematic rose to 183.3 uV, because the
   schematic copies of the drawn blocks no longer carry those wire loads and the bootswitch changed.
   The parts were not compared with the first build's, so neither move is split further.
-- test-mode gain error at ss_125, -0.161% to -0.334% in the run of 5de8994: that run's phase_gen
-  shortened the track phase at ss_125 from about 7.3 to 6.1 ns, which leaves the reference switches
-  less time to settle the bottom plates. With this commit's phase_gen ss_125 reads -0.222%, still
-  0.06% more than the first build, and -0.124% at ss_m40 and -0.148% at ff_m40. The rest of the move
-  at ss_125 was not traced; the bootswitch's slower turn-on is one candidate.
-- start-up at ff_m40, at both VDDL ends and in both runs: the start from the VDD rail ends with its
-  last reading (2420 ns) 24.7 to 25.1 mV below VCM, over the bench's 20 mV common-mode check, so the
-  bench prints no figure and the row is unmet (`signoff/pending`). The first build settled its common
-  mode about 6 mV high and passed; the injection dummies removed that offset, and the slow recovery
-  after a rail start now shows (`doc/failures.md`).
-- SFDR at ss_m40, 84.5 to 82.3 dB with this commit: the harmonic content of the 32 held samples moves
-  with phase_gen's edges and the new bootswitch sequencing; not separated further.
+- test-mode gain error at ss_125, -0.161% to -0.237%: not traced. The phase_gen repairs, which moved
+  the phase edges, and the bootswitch's slower turn-on are candidates. The other corners read
+  -0.126% (ss_m40), -0.141% (tt) and -0.149% (ff_m40).
+- SFDR: 86.6 to 88.1 dB over the corners. At this level the 32-point spectrum shows no harmonic
+  structure, and the 10-seed mismatch run at tt spreads it over 83.5 to 88.4 dB
+  (`doc/crossed_corners.rst`), so moves of a few dB are not traced to a block.
 
 Each drawn block also has its own configuration with one row on that block alone, all ending
-SIGNOFF PASS in the run of 5de8994: the bootswitch's tracking HD3 (-124.6 dBc worst, ss_125), the
-array's summing-node parasitic (27.7 fF, every corner), the OTA's DC gain at +-0.4 V of swing
-(71.2 dB worst, ss_125) and the CMFB's settled output common-mode error (-1.67 mV worst, ss_125).
+SIGNOFF PASS in the same run: the bootswitch's tracking HD3 (-124.6 dBc worst, ss_125), the array's
+summing-node parasitic (27.7 fF, every corner), the OTA's DC gain at +-0.4 V of swing (71.2 dB
+worst, ss_125) and the CMFB's settled output common-mode error (+4.75 mV worst, ff_m40). Their
+DRC (the kit's KLayout deck) and LVS are clean, and the planted layout fault (a missing TopVia2 in
+the array) is caught by LVS.
 
-The fitted aperture delay is 0.27 ns (ff_m40), 0.35 ns (tt), 0.41 ns (ss_m40) and 0.44 ns (ss_125)
-with this commit's phase_gen, a spread of 0.17 ns over the corners. Rows
-that are not met yet, and every part of the specification that is not built yet (the model, the
-sequencer and its flow, the datasheet and the remaining planted faults), are listed in
-`signoff/pending`.
+The fitted aperture delay is 0.24 ns (ff_m40), 0.32 ns (tt), 0.37 ns (ss_m40) and 0.38 ns (ss_125),
+a spread of 0.14 ns over the corners, and it moves by less than 10 ps over 10 mismatch seeds at tt
+and at ff_m40. The crossed corners of every block and the mismatch run are in
+`doc/crossed_corners.rst`: no block failed at any crossing. Rows that are not met, and every part of
+the specification that is not built yet (the model, the sequencer and its flow, the datasheet and
+the remaining planted faults), are listed in `signoff/pending`.
+
+The stress row stays unmet after three recorded attempts (`out_of_reach` in `signoff/gushold.toml`,
+`doc/failures.md`). The floating stack nodes of phase_gen are driven now, and the power-up record
+improved from -0.54 to -0.26 V, but the starts from a CMFB rail still kick the C2 and Cs plates past
+the rails, and every rail-to-rail edge kicks its own node past a rail through the gate-drain
+capacitance. A margin of zero against a rating equal to the 3.63 V supply maximum is not in reach
+for this circuit.
+
+The CI run took 61 minutes (365 CPU-minutes on 8 cores). signoff starts the benches in the order of the rows, so the eight start-up
+runs (about 17 minutes each) start after selftest and the stress run after them. A larger step limit
+does not make the start-up bench cheaper: with 1 ns in place of 0.3 ns the two first starts at ff_m40
+took 5.8 and 4.9 minutes against 5.9 and 5.2, because the clock edges set the step. The 45-minute
+aim is not met.
 
 ![Held samples and their spectrum at tt](doc/hold.png)
 
@@ -105,10 +112,10 @@ The plot shows the 32 held samples of the hold bench at tt against the fitted in
 Mismatch-free droop reads almost zero, because the leakage of the two summing nodes is matched. The
 droop bench therefore also prints each summing node's own leakage at 125 C (its drift in hold times
 Cs). The limit of 0.5 mV over 10 us on 2 pF allows 100 pA of leakage difference between the sides.
-In the run of 5de8994 the single-ended leakage at 125 C is -1.2 to -5.6 pA (worst ff_m40), and the
-two sides differ by at most 2.1 pA (ss_125), far from 100 pA. The figure is the change of the
-voltage across Cs over the hold times 2 pF, so the output common-mode drift (1.2 to 1.3 mV over 10 us)
-drops out.
+In the clean-clone run of 24528b0 the single-ended leakage at 125 C is -1.6 to -11.5 pA (worst
+ff_m40), and the two sides differ by at most 2.9 pA (ss_125), far from 100 pA. The figure is the
+change of the voltage across Cs over the hold times 2 pF, so the output common-mode drift (1.7 to
+2.8 mV over 10 us) drops out.
 
 ### Test mode
 
@@ -131,19 +138,18 @@ loop. The held value is read 50 ns after the captured CLK edge.
 | phase | high during | switches closed |
 |---|---|---|
 | phi1e | track, falls first | SUM to VCM, OUTP to OUTN, CMFB C2 across C1 |
-| phi1 | track, falls 0.45 to 0.98 ns after phi1e (phase_gen bench, ff_m40 to ss_125) | bottom plates to the input, VREFP, VREFN or VCM |
-| phi2 | hold, 0.59 to 1.26 ns of non-overlap either side (phase_gen bench, ff_m40 to ss_125) | bottom plates to the outputs, CMFB C2 to VCM and VCMREF |
+| phi1 | track, falls 0.45 to 0.99 ns after phi1e (phase_gen bench, ff_m40 to ss_125) | bottom plates to the input, VREFP, VREFN or VCM |
+| phi2 | hold, 0.56 to 1.28 ns of non-overlap either side (phase_gen bench, ff_m40 to ss_125) | bottom plates to the outputs, CMFB C2 to VCM and VCMREF |
 
 The held value is the input at the instant the SUM switch opens, about 0.1 to 0.2 ns before phi1e
 crosses VDD/2, less the network's lag. Nothing is added to the CLK path to move that instant: the
 capture check's window (-1 to +4 ns) follows the circuit, and the `aperture` row keeps the fitted delay
 within 0.5 ns of CLK, so the held value is the input at the main converter's edge. The path from CLK to
 phi1e is the level shifter, the TRK gate, the phi1e gate and its driver. Its sensitivity to VDDL is
-printed by the phase_gen bench (`clk_phi1e_vddl_ps_per_mv`): 0.19 ps/mV at ff_m40, 0.39 at tt, 0.88 at ss_125
-and 1.30 at ss_m40, so the 0.5 ps/mV aim is met at tt and ff_m40 only. CLK to phi2 is 1.65 ns (ff_m40)
-to 3.64 ns (ss_125), inside its 2.5 ns (tt) and 4 ns (ss) budget.
-The phase_gen figures come from `signoff sim signoff/gushold.toml phase_gen` of commit 831052e
-(tt, ss_125, ff_m40) and of the same phase_gen at commit 60d74bb (ss_m40).
+printed by the phase_gen bench (`clk_phi1e_vddl_ps_per_mv`): 0.18 ps/mV at ff_m40, 0.39 at tt, 0.86 at ss_125
+and 1.23 at ss_m40, so the 0.5 ps/mV aim is met at tt and ff_m40 only (and reaches 1.82 ps/mV at the
+crossed corner sf_m40_cross). CLK to phi2 is 1.65 ns (ff_m40) to 3.60 ns (ss_125), inside its 2.5 ns
+(tt) and 4 ns (ss) budget. The phase_gen figures come from the clean-clone run of commit 24528b0.
 
 The output common mode is set by the switched-capacitor CMFB. Its reference VCMREF comes from a
 half-scale replica of the OTA half circuit in bias, so the common mode settles within a few mV of VCM
