@@ -14,24 +14,7 @@ set corners {
     fs_125_low fs_125_high ff_125_low ss_passives_bcs ff_passives_wcs
 }
 
-# Figures printed as 'name = value' in a run's logs
-proc run_figures {folder} {
-    set figures [dict create]
-    foreach log {run.log post.log} {
-        set path [file join $folder $log]
-        if {![file exists $path]} {
-            continue
-        }
-        set channel [open $path]
-        foreach line [split [read $channel] "\n"] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> name value] && [string is double -strict $value]} {
-                dict set figures $name $value
-            }
-        }
-        close $channel
-    }
-    return $figures
-}
+source [file join [file dirname [info script]] run_figures.tcl]
 
 if {[llength $argv] < 1} {
     error "usage: crossed_table.tcl BUILD_SIGNOFF_FOLDER ?BENCH ...?"

@@ -5,6 +5,8 @@ if {[llength $argv] != 1} {
 }
 set root [lindex $argv 0]
 
+source [file join [file dirname [info script]] run_figures.tcl]
+
 # Folders in corner order, each nominal run ahead of its samples
 proc sample_number {name} {
     if {[regexp {_sample_(\d+)$} $name -> number]} {
@@ -32,15 +34,12 @@ foreach heading {run held_samples sfdr_db aperture_ns "common mode - VCM, worst 
 
 set missing 0
 foreach name $folders {
+    set figures [run_figures [file join $root $name]]
     set path [file join $root $name post.log]
-    set figures [dict create]
     set worst ""
     if {[file exists $path]} {
         set channel [open $path]
         foreach line [split [read $channel] "\n"] {
-            if {[regexp {^(\w+) = (\S+)$} $line -> figure value]} {
-                dict set figures $figure $value
-            }
             if {[regexp {common mode ([-0-9.]+) V, vcm ([-0-9.]+) V} $line -> common vcm]} {
                 set offset [expr {($common - $vcm) * 1e3}]
                 if {$worst eq "" || abs($offset) > abs($worst)} {
