@@ -37,8 +37,9 @@ from .noise, as the specification defines them.
 The column "schematic" is the whole run of commit 7399b3b, the first build, with every block a
 schematic. The column "extracted" is the clean-clone run of `.ci/run` (`make test`) at commit
 24528b0, in which the gushold configuration ended SIGNOFF OPEN and every block configuration SIGNOFF
-PASS. The commits after it change only documentation, comments, and the stress row's
-`out_of_reach` records and pending reason.
+PASS. The commits after it change documentation, comments, the table scripts of the runs outside
+CI, the stress row's `out_of_reach` records and pending reason, and put the `[[bench]]` entries of
+`signoff/gushold.toml` back in their earlier order. None of them was run through the whole CI.
 
 | row | limit | schematic (7399b3b) | extracted (24528b0) | worst corner |
 |---|---|---|---|---|
