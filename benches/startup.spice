@@ -25,7 +25,10 @@ set num_threads=1
 save vdd vddl clk win xdut.phi1e xdut.phi2 srcp srcn outp outn xdut.vcm
 
 * power-up from 0 V
-tran 1n 2.5u 0 0.3n uic
+* 2.2 us: readings fall 50 ns after each capture edge (100 ns + k 80 ns), so a start that meets
+* the 2000 ns limit has its first settled reading by 2090 ns, and the readings at 2100 and 2180 ns
+* show that it stays; the last reading is the final value
+tran 1n 2.2u 0 0.3n uic
 let vin = v(srcp) - v(srcn)
 let phi1e = v(xdut.phi1e)
 let phi2 = v(xdut.phi2)

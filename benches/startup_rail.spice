@@ -26,8 +26,11 @@ xdut inp inn outp outn vrefp vrefn ibias clk win mode1 mode0 vdd vddl 0 sample_h
 
 .control
 set num_threads=1
+* 2.2 us: readings fall 50 ns after each capture edge (100 ns + k 80 ns), so a start that meets
+* the 2000 ns limit has its first settled reading by 2090 ns, and the readings at 2100 and 2180 ns
+* show that it stays; the last reading is the final value
 save vdd vddl clk win xdut.phi1e xdut.phi2 srcp srcn outp outn xdut.vcm
-tran 1n 2.5u 0 0.3n
+tran 1n 2.2u 0 0.3n
 let vin = v(srcp) - v(srcn)
 let phi1e = v(xdut.phi1e)
 let phi2 = v(xdut.phi2)
