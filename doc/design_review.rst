@@ -132,16 +132,18 @@ Second reading of the plan
      - The plan preset every transient bench with ``.ic``, startup included, so C1 started next to its
        settled charge and a CMFB that sticks from an empty C1 would still start in time.
      - serious
-     - startup starts from 0 V on every node (``uic``), and is repeated from reset with the supplies up
-       and the CMFB control preset to VSS and to VDD. Each start prints its own startup_ns.
-     - ``benches/startup.spice`` at every corner and both VDDL ends.
+     - startup starts from 0 V on every node (``uic``). The starts from reset with the supplies up and
+       the CMFB control preset to VSS and to VDD are the project's own bench and row, startup_rail
+       (one start a run, limit 2000 ns as for startup).
+     - ``benches/startup.spice`` at every corner and both VDDL ends; ``benches/startup_rail.spice``
+       (row startup_rail) at every corner with the control at either rail, at the nominal VDDL.
    * - S2
      - After a long reset the CMFB control drifts to a rail, and at N = 512 the first captures are
        clipped while READY marks them valid.
      - serious
      - The sequencer makes 20 captures at N = 4 with READY and CAPTURE suppressed after reset
-       (sequencer description, timing rules). The transistor side is covered by the rail starts of startup.
-     - startup rail starts; the sequencer bench once the sequencer is built (pending).
+       (sequencer description, timing rules). The transistor side is covered by the startup_rail row.
+     - startup_rail; the sequencer bench once the sequencer is built (pending).
    * - S3
      - At N = 4 a READY clocked on CLK rising is still high at 80 ns, after phi1e has reset the output.
      - serious
@@ -200,7 +202,7 @@ Review of the first transistor build
        that start settles from 820 ns.
      - ``capture-4.3`` (drift after the first reading fails) and ``capture-4.4`` (last reading alone
        25 mV off fails); the ``ocm_error`` row of signoff/cmfb.toml at every corner; the common-mode
-       check in every transient bench; the startup row's rail starts.
+       check in every transient bench; the startup_rail row.
    * - 17
      - short_mv read 0.000 mV and droop -0.009 mV at the corners, because leakage is matched side to
        side, so neither figure showed the droop margin.

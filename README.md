@@ -35,13 +35,12 @@ estimated wire loads. The corners are tt (3.3 V, 27 C), ss_125 and ss_m40 (2.97 
 from .noise, as the specification defines them.
 
 The column "schematic" is the whole run of commit 7399b3b, the first build, with every block a
-schematic. The column "extracted" is the clean-clone run of `.ci/run` (`make test`) at commit
-24528b0, in which the gushold configuration ended SIGNOFF OPEN and every block configuration SIGNOFF
-PASS. The commits after it change documentation, comments, the table scripts of the runs outside
-CI, the stress row's `out_of_reach` records and pending reason, and put the `[[bench]]` entries of
-`signoff/gushold.toml` back in their earlier order. None of them was run through the whole CI.
+schematic. The column "extracted" is the clean-clone run of `.ci/run` (`make test`, empty HOME) at
+commit 8191fec, in which the gushold configuration ended SIGNOFF OPEN, every block configuration
+SIGNOFF PASS, and the planted faults were caught. Its figures equal those of the earlier clean-clone
+run of 24528b0: the commits between them changed benches' lengths and split, not the circuit.
 
-| row | limit | schematic (7399b3b) | extracted (24528b0) | worst corner |
+| row | limit | schematic (7399b3b) | extracted (8191fec) | worst corner |
 |---|---|---|---|---|
 | held samples (function_tt, function) | 32 of 32 | 32 | 32 | every corner |
 | SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | 86.6 dB | ss_m40 |
@@ -57,7 +56,8 @@ CI, the stress row's `out_of_reach` records and pending reason, and put the `[[b
 | shorted-input readback | within 10 mV | -0.09 mV | -0.49 mV | ss_125 |
 | shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | -5.33 mV | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.57 mW | tt |
-| start-up, from 0 V and from either CMFB rail | <= 2000 ns | 1700 ns | 820 ns | ff_m40 |
+| start-up from 0 V, VDDL at either end | <= 2000 ns | 1700 ns (with the rail starts) | 90.1 ns | ss_125, VDDL 1.08 V |
+| start-up from either CMFB rail (the project's startup_rail row) | <= 2000 ns | in the row above | 820.1 ns | ff_m40, from VDD |
 | device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.804 V (125 C), -0.725 V (-40 C), unmet | ff_m40 |
 | model agreement, model SNDR, sequencer and flow rows | | not built | not built | |
 
@@ -81,7 +81,9 @@ SIGNOFF PASS in the same run: the bootswitch's tracking HD3 (-124.6 dBc worst, s
 summing-node parasitic (27.7 fF, every corner), the OTA's DC gain at +-0.4 V of swing (71.2 dB
 worst, ss_125) and the CMFB's settled output common-mode error (+4.75 mV worst, ff_m40). Their
 DRC (the kit's KLayout deck) and LVS are clean, and the planted layout fault (a missing TopVia2 in
-the array) is caught by LVS.
+the array) is caught by LVS. The planted circuit fault, a half-width N-side summing-node reset switch
+(`tests/faults/sum_reset_half_width.patch`), moves the shorted-input readback to 7.1 to 15.7 mV over
+the corners, two of them outside the 10 mV row, and is caught in the same run.
 
 The fitted aperture delay is 0.24 ns (ff_m40), 0.32 ns (tt), 0.37 ns (ss_m40) and 0.38 ns (ss_125),
 a spread of 0.14 ns over the corners, and it moves by less than 10 ps over 10 mismatch seeds at tt
@@ -97,11 +99,19 @@ the rails, and every rail-to-rail edge kicks its own node past a rail through th
 capacitance. A margin of zero against a rating equal to the 3.63 V supply maximum is not in reach
 for this circuit.
 
-The CI run took 61 minutes (365 CPU-minutes on 8 cores). signoff starts the benches in the order of the rows, so the eight start-up
-runs (about 17 minutes each) start after selftest and the stress run after them. A larger step limit
-does not make the start-up bench cheaper: with 1 ns in place of 0.3 ns the two first starts at ff_m40
-took 5.8 and 4.9 minutes against 5.9 and 5.2, because the clock edges set the step. The 45-minute
-aim is not met.
+The clean-clone CI run of 8191fec took 39.1 minutes on 8 cores (280 CPU-minutes of benches), against
+61 minutes (365) for 24528b0. signoff starts the benches in the order of the rows, so the start-up
+runs, three starts of about 6 minutes each in one deck, ran last and alone. The two starts from a
+CMFB rail are now the project's own bench and row (startup_rail), one start a run at the four
+corners and the nominal VDDL: in the run of 24528b0, which had them at both VDDL ends, no start moved
+by more than 0.1 ns with VDDL. Each start runs to 2.2 us in place of 2.5 us, which still holds the
+readings that a start within the 2000 ns limit needs. The planted circuit fault is now read by the
+selftest bench, about a minute, where the earlier one needed a hold run of 8.6 minutes after the whole
+run (`doc/failures.md`). A larger step limit does not make the transients cheaper: with 1 ns in place
+of 0.3 ns the first starts at ff_m40 took 5.8 and 4.9 minutes against 5.9 and 5.2, because the clock
+edges set the step. Per bench in the run of 8191fec: droop 4 runs of 15 minutes, stress 2 of 15,
+hold 4 of 9, start-up and startup_rail 8 of 6 each, settle and phase_gen 4 of 4.3, selftest 34 of
+0.8.
 
 ![Held samples and their spectrum at tt](doc/hold.png)
 

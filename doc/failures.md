@@ -210,8 +210,18 @@ which gives -0.147% and -0.09 mV at ss_125 (`signoff sim signoff/gushold.toml se
 The first planted fault wired the OTA inputs uncrossed. The outputs ran to the rails, so the common-mode
 check stopped the hold bench and function_tt gave no value, which is no catch. The next try, the N-side input
 switch wired to INP, moved the output common mode by up to 150 mV and stopped the bench the same way.
-The planted fault is now INP and INN swapped at the input switches, which keeps the common mode and
-gives every held sample the wrong sign, so the fit counts none.
+The planted fault then became INP and INN swapped at the input switches, which keeps the common mode
+and gives every held sample the wrong sign, so the fit counts none. That fault was caught in every whole CI run from 7399b3b to 24528b0, but only the hold bench sees
+it, and a fault reruns its row by itself after the whole run: one hold run at tt, 8.6 minutes of the
+61-minute CI run of 24528b0. It was replaced by a half-width N-side summing-node reset switch
+(`tests/faults/sum_reset_half_width.patch`), whose unequal charge injection moves the shorted-input
+readback of the selftest bench (about a minute) to 12.4 mV at tt and 15.7 mV at ff_m40, against the
+row's 10 mV (7.1 mV at ss_125, 9.8 mV at ss_m40; `signoff sim signoff/gushold.toml selftest
+--samples 0` at each corner on a copy of bb16ca5 with the width edited in its built netlist). A tenth
+of the width also moves the held gain by 1%, so the fit check stops the bench with no value; a third
+reads 17.2 mV at tt. Half the width was kept as the likelier slip. `signoff run --only faults` on a
+clone of 8191fec built the patched schematic and read 7.052 to 15.726 mV, two corners outside; that
+run was stopped there, because with `--only` it also reruns every clean bench.
 
 ## OTA gain bench on the extracted netlist
 `benches/blocks/ota_ac.spice` probes device internals (`@n.xota.xmtail...[vdss]`), and extracted
