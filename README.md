@@ -100,8 +100,8 @@ capacitance. A margin of zero against a rating equal to the 3.63 V supply maximu
 for this circuit.
 
 The clean-clone CI run of 8191fec took 39.1 minutes on 8 cores (280 CPU-minutes of benches), against
-61 minutes (365) for 24528b0. signoff starts the benches in the order of the rows, so the start-up
-runs, three starts of about 6 minutes each in one deck, ran last and alone. The two starts from a
+61 minutes (365) for 24528b0. signoff starts the benches in the order of the rows, so in the run of
+24528b0 the start-up runs, three starts of about 6 minutes in one deck, began late and ran on alone. The two starts from a
 CMFB rail are now the project's own bench and row (startup_rail), one start a run at the four
 corners and the nominal VDDL: in the run of 24528b0, which had them at both VDDL ends, no start moved
 by more than 0.1 ns with VDDL. Each start runs to 2.2 us in place of 2.5 us, which still holds the
