@@ -211,9 +211,9 @@ The first planted fault wired the OTA inputs uncrossed. The outputs ran to the r
 check stopped the hold bench and function_tt gave no value, which is no catch. The next try, the N-side input
 switch wired to INP, moved the output common mode by up to 150 mV and stopped the bench the same way.
 The planted fault then became INP and INN swapped at the input switches, which keeps the common mode
-and gives every held sample the wrong sign, so the fit counts none. That fault was caught in every whole CI run from 7399b3b to 24528b0, but only the hold bench sees
-it, and a fault reruns its row by itself after the whole run: one hold run at tt, 8.6 minutes of the
-61-minute CI run of 24528b0. It was replaced by a half-width N-side summing-node reset switch
+and gives every held sample the wrong sign, so the fit counts none. That fault was caught, the last
+time in the clean-clone run of 24528b0, but only the hold bench sees it, and a fault reruns its row
+by itself after the whole run: one hold run at tt, 8.6 minutes of that 61-minute run. It was replaced by a half-width N-side summing-node reset switch
 (`tests/faults/sum_reset_half_width.patch`), whose unequal charge injection moves the shorted-input
 readback of the selftest bench (about a minute) to 12.4 mV at tt and 15.7 mV at ff_m40, against the
 row's 10 mV (7.1 mV at ss_125, 9.8 mV at ss_m40; `signoff sim signoff/gushold.toml selftest
