@@ -49,3 +49,24 @@ proc dft_sfdr {values fundamental} {
     set spur [expr {max($spur, $signal * 1e-30)}]
     return [expr {10 * log10($signal / $spur)}]
 }
+
+# Bin of a tone in a record of points taken at sample_rate, folded into 1 to
+# points/2. A tone that does not fit a whole number of cycles is refused.
+proc dft_alias_bin {frequency sample_rate points} {
+    if {!($frequency > 0 && $sample_rate > 0)} {
+        error "frequency and sample rate must be positive"
+    }
+    set cycles [expr {$frequency * $points / $sample_rate}]
+    set bin [expr {round($cycles)}]
+    if {abs($cycles - $bin) > 0.05} {
+        error [format "the tone spans %.3f cycles of the %d-point record, so it is not coherent" $cycles $points]
+    }
+    set bin [expr {$bin % $points}]
+    if {2 * $bin > $points} {
+        set bin [expr {$points - $bin}]
+    }
+    if {$bin == 0} {
+        error "the tone aliases to DC"
+    }
+    return $bin
+}

@@ -3,7 +3,6 @@
 source [file join [file dirname [info script]] post.tcl]
 
 set dft_points 32
-set fundamental_bin 7
 
 post_run hold {
     set options [post_options $argv {--skip 4}]
@@ -39,9 +38,22 @@ post_run hold {
     }
     close $table
 
-    set figures [list held_samples $counted %d aperture_ns [expr {[dict get $fit delay] * 1e9}] %.4f]
+    # The simulated phi1e edge moves from capture to capture with the
+    # simulator's tolerance, and the held value follows it, so its spread is
+    # printed beside the SFDR.
+    set delays [lmap capture $measured {expr {[dict get $capture phi1e_fall] - [dict get $capture edge]}}]
+    set spread [expr {[tcl::mathfunc::max {*}$delays] - [tcl::mathfunc::min {*}$delays]}]
+
+    set figures [list held_samples $counted %d aperture_ns [expr {[dict get $fit delay] * 1e9}] %.4f \
+                     edge_spread_ps [expr {$spread * 1e12}] %.3f]
     if {[llength $helds] >= $dft_points} {
-        set sfdr [dft_sfdr [lrange $helds 0 $dft_points-1] $fundamental_bin]
+        set span [expr {[lindex $edges $dft_points-1] - [lindex $edges 0]}]
+        set sample_rate [expr {($dft_points - 1) / $span}]
+        set frequency [wave_frequency [dict get $record time] [dict get $record vin]]
+        set fundamental [dft_alias_bin $frequency $sample_rate $dft_points]
+        puts [format "input %.6f MHz, sampled at %.6f MHz, fundamental in bin %d" \
+                  [expr {$frequency * 1e-6}] [expr {$sample_rate * 1e-6}] $fundamental]
+        set sfdr [dft_sfdr [lrange $helds 0 $dft_points-1] $fundamental]
         lappend figures sfdr_db $sfdr %.3f
     } else {
         puts "only [llength $helds] captures were measured, so no SFDR"

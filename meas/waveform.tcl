@@ -74,3 +74,18 @@ proc wave_first_after {times start} {
     }
     return ""
 }
+
+# Frequency of a periodic signal from its rising crossings of the mid level
+proc wave_frequency {times values} {
+    set low [tcl::mathfunc::min {*}$values]
+    set high [tcl::mathfunc::max {*}$values]
+    if {$high <= $low} {
+        error "the signal does not vary, so it has no frequency"
+    }
+    set level [expr {($high + $low) / 2.0}]
+    set rises [wave_edge_times [wave_edges $times $values $level [expr {($high - $low) / 10.0}]] 1]
+    if {[llength $rises] < 3} {
+        error "only [llength $rises] rising crossings, so no frequency"
+    }
+    return [expr {([llength $rises] - 1) / ([lindex $rises end] - [lindex $rises 0])}]
+}

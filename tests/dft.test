@@ -74,4 +74,34 @@ test dft-3.4 {fundamental outside the spectrum fails} -body {
     dft_sfdr [tones {{7 0.8 0}}] 17
 } -returnCodes error -result {fundamental bin 17 is outside 1 to 16}
 
+# Alias bin of the input
+test dft-4.1 {bins 25, 27 and 7 of a 32-point record} -body {
+    set rate 12.5e6
+    lmap bin {25 27 7} {dft_alias_bin [expr {$bin * $rate / 32}] $rate 32}
+} -result {7 5 7}
+
+test dft-4.2 {bin 1601 of a 4096-point record} -body {
+    dft_alias_bin [expr {1601 * 12.5e6 / 4096}] 12.5e6 4096
+} -result 1601
+
+test dft-4.3 {a tone between bins is refused} -body {
+    dft_alias_bin [expr {25.3 * 12.5e6 / 32}] 12.5e6 32
+} -returnCodes error -match glob -result {*25.300 cycles*not coherent}
+
+test dft-4.4 {a tone at the sample rate aliases to DC} -body {
+    dft_alias_bin 12.5e6 12.5e6 32
+} -returnCodes error -result {the tone aliases to DC}
+
+test dft-4.5 {frequency of a sine from its crossings, and a flat input fails} -body {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 2900} {incr n} {
+        set time [expr {$n * 1e-9}]
+        lappend times $time
+        lappend values [expr {1.2 + 0.4 * sin(2 * acos(-1) * 9.765625e6 * $time + 0.3)}]
+    }
+    list [near [wave_frequency $times $values] 9.765625e6 10] \
+        [catch {wave_frequency $times [lrepeat [llength $times] 1.2]} message] $message
+} -result {1 1 {the signal does not vary, so it has no frequency}}
+
 finish_tests

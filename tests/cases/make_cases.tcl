@@ -6,7 +6,7 @@ set synthetic_defaults {
     input sine amplitude 0.8 bin 25 points 32 phase 0.3 levels {}
     delay 0.3e-9 gain 1.0 offset 0.0 harmonic3 0.0
     extra {} tails {} droop_rate 0.0 tau 2e-9 tail_tau 2e-9
-    modes {} vref 0.8 ramps {} faults {}
+    modes {} vref 0.8 ramps {} faults {} phi1e_moves {}
 }
 
 # Timing of the bench strobe and phase generator around captured edge t
@@ -78,7 +78,9 @@ proc synthetic_record {args} {
         }
         lappend win_toggles $win_start [expr {$edge + $synthetic_win_delay}]
         if {![synthetic_has_fault $faults no_phi1e $k]} {
-            lappend phi1e_toggles [expr {$edge - $half + $synthetic_phi1e_rise}] [expr {$edge + $synthetic_phi1e_fall}]
+            set move [expr {[dict exists $phi1e_moves $k] ? [dict get $phi1e_moves $k] : 0.0}]
+            lappend phi1e_toggles [expr {$edge - $half + $synthetic_phi1e_rise}] \
+                [expr {$edge + $synthetic_phi1e_fall + $move}]
         }
         if {[synthetic_has_fault $faults extra_phi1e $k]} {
             lappend phi1e_toggles [expr {$edge + 20e-9}] [expr {$edge + 25e-9}]
