@@ -70,3 +70,29 @@ proc dft_alias_bin {frequency sample_rate points} {
     }
     return $bin
 }
+
+# Bin of the harmonic of the given order, folded like the fundamental
+proc dft_harmonic_bin {fundamental order points} {
+    set bin [expr {($fundamental * $order) % $points}]
+    if {2 * $bin > $points} {
+        set bin [expr {$points - $bin}]
+    }
+    return $bin
+}
+
+# Largest bin other than DC and the fundamental, as {bin power}
+proc dft_largest_spur {powers fundamental} {
+    set largest {0 -1.0}
+    for {set bin 1} {$bin < [llength $powers]} {incr bin} {
+        if {$bin != $fundamental && [lindex $powers $bin] > [lindex $largest 1]} {
+            set largest [list $bin [lindex $powers $bin]]
+        }
+    }
+    return $largest
+}
+
+# Power of a bin against the fundamental, held at -300 dBc for an exact zero
+proc dft_dbc {powers fundamental bin} {
+    set signal [lindex $powers $fundamental]
+    return [expr {10 * log10(max([lindex $powers $bin], $signal * 1e-30) / $signal)}]
+}

@@ -53,8 +53,14 @@ post_run hold {
         set fundamental [dft_alias_bin $frequency $sample_rate $dft_points]
         puts [format "input %.6f MHz, sampled at %.6f MHz, fundamental in bin %d" \
                   [expr {$frequency * 1e-6}] [expr {$sample_rate * 1e-6}] $fundamental]
-        set sfdr [dft_sfdr [lrange $helds 0 $dft_points-1] $fundamental]
-        lappend figures sfdr_db $sfdr %.3f
+        set values [lrange $helds 0 $dft_points-1]
+        set powers [dft_power $values]
+        lappend figures sfdr_db [dft_sfdr $values $fundamental] %.3f \
+            largest_spur_bin [lindex [dft_largest_spur $powers $fundamental] 0] %d
+        foreach order {2 3} {
+            set bin [dft_harmonic_bin $fundamental $order $dft_points]
+            lappend figures hd${order}_dbc [dft_dbc $powers $fundamental $bin] %.2f
+        }
     } else {
         puts "only [llength $helds] captures were measured, so no SFDR"
     }

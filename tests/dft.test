@@ -104,4 +104,15 @@ test dft-4.5 {frequency of a sine from its crossings, and a flat input fails} -b
         [catch {wave_frequency $times [lrepeat [llength $times] 1.2]} message] $message
 } -result {1 1 {the signal does not vary, so it has no frequency}}
 
+test dft-5.1 {harmonic bins of bin 7 and bin 5 in 32 points} -body {
+    list [dft_harmonic_bin 7 2 32] [dft_harmonic_bin 7 3 32] [dft_harmonic_bin 5 3 32] [dft_harmonic_bin 5 7 32]
+} -result {14 11 15 3}
+
+test dft-5.2 {largest spur and its level, in both orders} -body {
+    set first [dft_power [tones {{7 0.8 0.4} {11 0.8e-3 0.2} {14 0.4e-3 0.1}}]]
+    set second [dft_power [tones {{7 0.8 0.4} {11 0.4e-3 0.2} {14 0.8e-3 0.1}}]]
+    list [lindex [dft_largest_spur $first 7] 0] [format %.2f [dft_dbc $first 7 11]] \
+        [lindex [dft_largest_spur $second 7] 0] [format %.2f [dft_dbc $second 7 11]]
+} -result {11 -60.00 14 -66.02}
+
 finish_tests
