@@ -2,6 +2,7 @@
 .include $ROOT/spice/sample_hold.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/strobe.spice
 .include $ROOT/benches/include/mode_input.spice
 .include $ROOT/benches/include/preset.spice
 
