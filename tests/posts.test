@@ -191,4 +191,55 @@ test startup-1.9 {relative names are taken from the run folder} -setup {
     unset ::env(SIGNOFF_DIR) ::env(SIGNOFF_VDD) ::env(SIGNOFF_VDDL)
 } -result {740.00 500.00}
 
+# Co-simulation: two warm-up captures, then +VREF, -VREF, short and +VREF
+proc cosim_case {name args} {
+    return [write_case $name.raw binary captures 6 input levels levels {0.4 0.4 0 0 0 0} \
+                modes {00 00 01 10 11 01} flagged_from 2 after 20e-9 {*}$args]
+}
+
+test cosim-1.1 {sequence that keeps every rule} -body {
+    set result [post cosim [cosim_case cosim_good]]
+    list [dict get $result status] [figure_values $result warmup_captures] [figure_values $result test_captures] \
+        [figure_values $result rule_errors] [near [figure_values $result gain_error_pct] 0.0 1e-4] \
+        [near [figure_values $result short_mv] 0.0 1e-3] [figure_values $result ready_hold_mv]
+} -result {0 2 4 0 1 1 0.0000}
+
+test cosim-1.2 {offset and low gain reach the readback} -body {
+    set result [post cosim [cosim_case cosim_offset gain 0.998 offset -0.004]]
+    list [figure_values $result gain_error_pct] [figure_values $result short_mv]
+} -result {-0.2000 -4.000}
+
+test cosim-2.1 {CAPTURE one CLK late} -body {
+    set result [post cosim [cosim_case cosim_capture_late faults {{capture_late 3}}]]
+    list [figure_values $result rule_errors] \
+        [llength [regexp -all -inline -line {^rule: CAPTURE is \w+ at the CLK rise} [dict get $result stdout]]] \
+        [string match "*rule: CAPTURE is low at a test capture*" [dict get $result stdout]]
+} -result {3 2 1}
+
+test cosim-2.2 {READY 20 ns early} -body {
+    set result [post cosim [cosim_case cosim_ready_early faults {{ready_early 4}}]]
+    list [figure_values $result rule_errors] \
+        [string match "*rule: READY does not rise 60 ns after the capture*" [dict get $result stdout]]
+} -result {1 1}
+
+test cosim-2.3 {MODE moving on the captured edge fails the readback fit} -body {
+    set result [post cosim [cosim_case cosim_mode_late faults mode_late]]
+    list [lrange [failure $result] 0 1] \
+        [string match "*rule: mode* moves at * ns, away from any WIN rise*" [dict get $result stdout]] \
+        [string match "*fit check failed*" [dict get $result stderr]]
+} -result {{1 0} 1 1}
+
+test cosim-2.4 {CAPTURE never high} -body {
+    failure [post cosim [write_case cosim_unflagged.raw binary captures 3 input levels levels {0.4 0.4 0.4} \
+                             modes {00 00 00} flagged_from 3 after 20e-9]]
+} -result {1 0 {cosim: CAPTURE is never high at a captured edge}}
+
+test cosim-2.5 {missing READY vector} -body {
+    lrange [failure [post cosim [selftest_case cosim_no_ready]]] 0 1
+} -result {1 0}
+
+test cosim-2.6 {truncated raw file} -body {
+    failure [post cosim [file join $cases_directory truncated_binary.ngraw]]
+} -match glob -result {1 0 {cosim: *truncated_binary.ngraw: truncated, *}}
+
 finish_tests

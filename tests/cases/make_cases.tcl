@@ -6,7 +6,7 @@ set synthetic_defaults {
     input sine amplitude 0.8 bin 25 points 32 phase 0.3 levels {}
     delay 0.3e-9 gain 1.0 offset 0.0 harmonic3 0.0
     extra {} tails {} droop_rate 0.0 tau 2e-9 tail_tau 2e-9
-    modes {} vref 0.8 ramps {} faults {} phi1e_moves {}
+    modes {} vref 0.8 ramps {} faults {} phi1e_moves {} flagged_from {}
 }
 
 # Timing of the bench strobe and phase generator around captured edge t
@@ -102,6 +102,9 @@ proc synthetic_record {args} {
     foreach mode $modes {win fall} $win_toggles {
         if {$mode eq ""} {
             break
+        }
+        if {[synthetic_has_fault $faults mode_late]} {
+            set win [expr {$win + $period}]
         }
         set new [split $mode ""]
         if {[lindex $new 0] != [lindex $bits 0]} {
@@ -247,6 +250,29 @@ proc synthetic_record {args} {
             dict set record mode0 $swapped
         }
         dict set record vref [lrepeat [llength $times] $vref]
+    }
+    # Sequencer strobes: CAPTURE over each flagged window, READY from 60 ns
+    # after the capture to the start of the next track
+    if {$flagged_from ne ""} {
+        set capture_toggles {}
+        set ready_toggles {}
+        for {set k $flagged_from} {$k < $captures} {incr k} {
+            set edge [lindex $edges $k]
+            set shift [expr {[synthetic_has_fault $faults capture_late $k] ? $period : 0.0}]
+            lappend capture_toggles [expr {$edge - $period + $synthetic_win_delay + $shift}] \
+                [expr {$edge + $synthetic_win_delay + $shift}]
+            set ready_rise [expr {$edge + 60e-9 + $synthetic_win_delay}]
+            if {[synthetic_has_fault $faults ready_early $k]} {
+                set ready_rise [expr {$ready_rise - 20e-9}]
+            }
+            lappend ready_toggles $ready_rise
+            if {$k + 1 < $captures} {
+                lappend ready_toggles [expr {[lindex $edges $k+1] - $half + $synthetic_win_delay}]
+            }
+        }
+        dict set record capture [synthetic_logic $times 0 $capture_toggles $vddl $rise]
+        dict set record ready [synthetic_logic $times 0 $ready_toggles $vddl $rise]
+        dict set record n_clamped [lrepeat [llength $times] 0.0]
     }
     if {[llength $ramps]} {
         foreach name {vdd vddl} ramp $ramps {
