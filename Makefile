@@ -73,6 +73,12 @@ hold: netlists layout pex
 	signoff sim signoff/gushold.toml hold --corner tt
 	tclsh meas/plot_hold.tcl $(HOLD_RUN)/held.txt doc/hold.png
 
+# sequencer: gate netlist on sg13g2_stdcell (typical corner) from Yosys
+build/sequencer/sequencer_gates.v: rtl/sequencer.sv synth/sequencer.tcl
+	@mkdir -p build/sequencer
+	yosys -q -l build/sequencer/synth.log -c synth/sequencer.tcl
+
+
 tcltest:
 	tclsh tests/all.tcl
 
