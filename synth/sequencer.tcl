@@ -11,7 +11,6 @@ foreach cell $dont_use {
     lappend dont_use_args -dont_use $cell
 }
 
-
 read_liberty -lib $liberty
 read_slang rtl/sequencer.sv --top sequencer
 hierarchy -check -top sequencer
@@ -22,10 +21,9 @@ opt -purge
 abc -liberty $liberty {*}$dont_use_args
 opt_clean -purge
 
-# Constants through tie cells, and outputs driven straight from an input or another output through a buffer
+# Constants through tie cells, and a buffer wherever one net would drive two ports
 setundef -zero
 hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO
-splitnets -ports
 insbuf -buf sg13g2_buf_1 A X
 opt_clean -purge
 
