@@ -73,10 +73,25 @@ hold: netlists layout pex
 	signoff sim signoff/gushold.toml hold --corner tt
 	tclsh meas/plot_hold.tcl $(HOLD_RUN)/held.txt doc/hold.png
 
-# sequencer: gate netlist on sg13g2_stdcell (typical corner) from Yosys
-build/sequencer/sequencer_gates.v: rtl/sequencer.sv synth/sequencer.tcl
-	@mkdir -p build/sequencer
-	yosys -q -l build/sequencer/synth.log -c synth/sequencer.tcl
+# sequencer: gate netlist on sg13g2_stdcell (typical corner), the Verilator testbench around the
+# model and the Icarus reset test of the netlist. The bench command builds its own copy in its run folder.
+SEQUENCER_BUILD ?= build/sequencer
+STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
+
+.PHONY: sequencer
+sequencer: $(SEQUENCER_BUILD)/sequencer_gates.v $(SEQUENCER_BUILD)/bench/sequencer_tb $(SEQUENCER_BUILD)/reset/sequencer_reset_tb.vvp
+
+$(SEQUENCER_BUILD)/sequencer_gates.v: rtl/sequencer.sv synth/sequencer.tcl
+	@mkdir -p $(@D)
+	SEQUENCER_GATES=$@ yosys -q -l $(@D)/synth.log -c synth/sequencer.tcl
+
+$(SEQUENCER_BUILD)/bench/sequencer_tb: tb/sequencer_tb.sv rtl/sequencer.sv model/gushold_model.sv
+	@mkdir -p $(@D)
+	verilator --binary --timing -j 1 --top-module sequencer_tb -Mdir $(@D) -o sequencer_tb $^ >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
+
+$(SEQUENCER_BUILD)/reset/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.v $(SEQUENCER_BUILD)/sequencer_gates.v
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_reset_tb -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
 
 
 tcltest:

@@ -3,6 +3,9 @@ yosys -import
 
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 set output build/sequencer/sequencer_gates.v
+if {[info exists ::env(SEQUENCER_GATES)]} {
+    set output $::env(SEQUENCER_GATES)
+}
 
 # Cells that the kit's OpenROAD platform keeps out of synthesis
 set dont_use {sg13g2_lgcp_1 sg13g2_sighold sg13g2_slgcp_1 sg13g2_dfrbp_2}
