@@ -60,7 +60,8 @@ proc read_text {path} {
 
 proc run_to {log args} {
     if {[catch {exec {*}$args >$log 2>@1} message]} {
-        error "[lindex $args 0] failed: $message"
+        set lines [split [string trim [read_text $log]] \n]
+        error "[file tail [lindex $args 0]] failed ($message), the end of $log:\n[join [lrange $lines end-9 end] \n]"
     }
 }
 
