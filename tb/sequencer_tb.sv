@@ -65,7 +65,7 @@ module sequencer_tb;
     endfunction
 
     // clock edges and what the sequencer saw on them
-    int     edge_index = 0;
+    int         edge_index = 0;
     realtime    rise_time = -1.0;
     realtime    fall_time = -1.0;
     logic       test_at[4];
@@ -77,10 +77,10 @@ module sequencer_tb;
 
     // reference of the capture sequence
     realtime reset_time = -1.0;
-    int  release_edge = -1;
+    int      release_edge = -1;
     int      captures_since_reset = 0;
-    int  expected_edge = -1;
-    int  last_sample_edge = -1;
+    int      expected_edge = -1;
+    int      last_sample_edge = -1;
     int      test_step = 0;
     bit      last_counted = 0;
     realtime last_capture_time = -1.0;
@@ -377,10 +377,9 @@ module sequencer_tb;
     endtask
 
     logic [9:0] corner_n[7] = '{10'd0, 10'd3, 10'd4, 10'd5, 10'd511, 10'd512, 10'd1023};
-    int unused_seed;
 
     initial begin
-        unused_seed = $urandom(Seed);
+        void'($urandom(Seed));
 
         // reset with the clock running, warm-up and a first N
         repeat (3) @(negedge clk);
