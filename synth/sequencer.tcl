@@ -34,3 +34,12 @@ check -assert -mapped
 stat -liberty $liberty
 file mkdir [file dirname $output]
 write_verilog -noattr -noexpr -nohex -nodec $output
+
+# d_cosim's Icarus needs a time unit on the module, the same as the kit's cell models
+set channel [open $output]
+set netlist [read $channel]
+close $channel
+set channel [open $output w]
+puts $channel "`timescale 1ns / 10ps"
+puts -nonewline $channel $netlist
+close $channel
