@@ -89,6 +89,9 @@ proc main {} {
     foreach line $lines {
         puts $line
     }
+    foreach path [list $work/bench.log $work/reset.log] {
+        puts [join [regexp -all -inline -line {^checked .*$} [read_text $path]] \n]
+    }
     puts "bench_failures = $failures"
     puts "reset_unknowns = $unknowns"
 }
