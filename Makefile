@@ -93,7 +93,6 @@ $(SEQUENCER_BUILD)/reset/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.v $(SEQUE
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_reset_tb -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
 
-
 tcltest:
 	tclsh tests/all.tcl
 
