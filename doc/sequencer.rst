@@ -37,7 +37,8 @@ At N = 4 the READY rise and the WIN rise fall on the same edge, and READY is hig
 N[9:0] is a 10-bit input. Values below 4 run as 4 and values above 512 run as 512, with N_CLAMPED
 asserted. N and TEST are read only on the edge that opens a window. They set that capture's MODE
 and the number of clocks to the capture after it, so a change in the middle of a window or a hold
-takes effect at the next window and never cuts one short.
+takes effect at the next window and never cuts one short. Both are read without a synchronizer, so
+they must come from registers clocked by CLK.
 
 In test mode the windows step through the table below and then start again from the top for as long
 as TEST stays high. The last +VREF capture is held for 16N clocks so that droop can be read early
