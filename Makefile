@@ -79,7 +79,8 @@ SEQUENCER_BUILD ?= build/sequencer
 STDCELL_VERILOG := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
 
 .PHONY: sequencer
-sequencer: $(SEQUENCER_BUILD)/sequencer_gates.v $(SEQUENCER_BUILD)/bench/sequencer_tb $(SEQUENCER_BUILD)/reset/sequencer_reset_tb.vvp
+sequencer: $(SEQUENCER_BUILD)/sequencer_gates.v $(SEQUENCER_BUILD)/bench/sequencer_tb $(SEQUENCER_BUILD)/gates/sequencer_tb.vvp \
+	$(SEQUENCER_BUILD)/reset/sequencer_reset_tb.vvp
 
 $(SEQUENCER_BUILD)/sequencer_gates.v: rtl/sequencer.sv synth/sequencer.tcl
 	@mkdir -p $(@D)
@@ -92,6 +93,11 @@ $(SEQUENCER_BUILD)/bench/sequencer_tb: tb/sequencer_tb.sv rtl/sequencer.sv model
 $(SEQUENCER_BUILD)/reset/sequencer_reset_tb.vvp: tb/sequencer_reset_tb.v $(SEQUENCER_BUILD)/sequencer_gates.v
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_reset_tb -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
+
+# the same testbench on the gate netlist, which Verilator can't run through the kit's cell models
+$(SEQUENCER_BUILD)/gates/sequencer_tb.vvp: tb/sequencer_tb.sv $(SEQUENCER_BUILD)/sequencer_gates.v model/gushold_model.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_tb -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
 
 tcltest:
 	tclsh tests/all.tcl

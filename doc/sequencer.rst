@@ -181,8 +181,9 @@ at the typical corner. The falling-edge register is a rising-edge flip-flop behi
 Verification
 ------------
 
-The testbench ``tb/sequencer_tb.sv`` runs the RTL with the real-number model of gushold in Verilator.
-Its model runs with every error term off and its timing at the limits, not at fitted figures: the
+The testbench ``tb/sequencer_tb.sv`` runs the RTL with the real-number model of gushold in Verilator,
+and runs again in Icarus on the gate netlist with the kit's stdcell models, which Verilator can't
+simulate. Its model runs with every error term off and its timing at the limits, not at fitted figures: the
 sampling instant 0.5 ns after CLK rising (the edge of the aperture row), and a held value 0.5 mV
 short of a full-scale 0.8 V (the settling limit). The stimulus uses a fixed seed. It runs N = 0, 3, 4, 5, 511, 512
 and 1023 in normal and test mode, random N and TEST changed inside a window, and resets inside a
@@ -194,7 +195,8 @@ time) is checked against it for the CLK edge it falls on, the spacing from the l
 CAPTURE and N_CLAMPED. READY must rise exactly 60 ns after a marked captured edge, and fall on the CLK
 fall where track starts. The model's output is read every nanosecond while READY is high and must
 stay within 0.5 mV of the held value. Every output is checked to change only on its own edge, and
-once per time step. Each violation prints a line, and the run ends with ``bench_failures``.
+once per time step. Each violation prints a line, and the run ends with ``bench_failures``. Icarus
+draws other random values from the same seed, so the two runs see different random N.
 
 The reset test ``tb/sequencer_reset_tb.v`` runs the gate netlist in Icarus with the kit's stdcell
 models. The registers start unknown, the clock runs for three cycles before RST_N is asserted for
@@ -203,6 +205,7 @@ reset on the way. It prints ``reset_unknowns``, the number of readings that are 
 the run when fewer than 50 windows opened.
 
 The bench ``sequencer`` in ``signoff/gushold.toml`` runs ``scripts/sequencer_bench.tcl``, which
-builds both in its run folder and prints the two figures. It runs once, because the logic is timed
-at its own corners by the flow. It read ``bench_failures = 0`` and ``reset_unknowns = 0``. The test
+builds all three in its run folder and prints two figures: ``bench_failures``, the sum over the RTL
+and gate runs, and ``reset_unknowns``. It runs once, because the logic is timed at its own corners
+by the flow. It read ``bench_failures = 0`` and ``reset_unknowns = 0``. The test
 sequence with the sequencer driving the transistors through d_cosim has not been run yet.

@@ -81,17 +81,28 @@ proc main {} {
     file mkdir $work
     run_to $work/make.log make --no-print-directory SEQUENCER_BUILD=$work sequencer
 
-    run_to $work/bench.log $work/bench/sequencer_tb {*}$::model_plusargs
-    lassign [bench_result [read_text $work/bench.log]] failures lines
-    run_to $work/reset.log vvp -n $work/reset/sequencer_reset_tb.vvp
-    set unknowns [reset_result [read_text $work/reset.log]]
+    # the testbench on the RTL (Verilator) and on the gate netlist (Icarus)
+    run_to $work/bench_rtl.log $work/bench/sequencer_tb {*}$::model_plusargs
+    run_to $work/bench_gates.log vvp -n $work/gates/sequencer_tb.vvp {*}$::model_plusargs
+    set failures 0
+    set report {}
+    foreach netlist {rtl gates} {
+        set text [read_text $work/bench_$netlist.log]
+        lassign [bench_result $text] count lines
+        incr failures $count
+        foreach line [concat $lines [regexp -all -inline -line {^checked .*$} $text]] {
+            lappend report "$netlist: $line"
+        }
+    }
 
-    foreach line $lines {
-        puts $line
+    run_to $work/reset.log vvp -n $work/reset/sequencer_reset_tb.vvp
+    set text [read_text $work/reset.log]
+    set unknowns [reset_result $text]
+    foreach line [regexp -all -inline -line {^(?:unknown|checked) .*$} $text] {
+        lappend report "reset: $line"
     }
-    foreach path [list $work/bench.log $work/reset.log] {
-        puts [join [regexp -all -inline -line {^checked .*$} [read_text $path]] \n]
-    }
+
+    puts [join $report \n]
     puts "bench_failures = $failures"
     puts "reset_unknowns = $unknowns"
 }

@@ -1,4 +1,5 @@
-// Self-checking testbench of the sequencer driving the real-number model of gushold
+// Self-checking testbench of the sequencer driving the real-number model of gushold, for the RTL
+// in Verilator and for the gate netlist in Icarus
 `timescale 1ns / 1ps
 
 module sequencer_tb;
@@ -377,9 +378,11 @@ module sequencer_tb;
     endtask
 
     logic [9:0] corner_n[7] = '{10'd0, 10'd3, 10'd4, 10'd5, 10'd511, 10'd512, 10'd1023};
+    logic [9:0] random_n;
+    int         seed_state = Seed;
 
     initial begin
-        void'($urandom(Seed));
+        void'($urandom(seed_state));
 
         // reset with the clock running, warm-up and a first N
         repeat (3) @(negedge clk);
@@ -395,8 +398,8 @@ module sequencer_tb;
         inside_window(1, 1, 1, 10'd4);
         wait_captures(9);
         for (int i = 0; i < 12; i++) begin
-            automatic logic [9:0] value = i % 4 == 3 ? 10'($urandom_range(1023)) : 10'($urandom_range(60, 4));
-            inside_window(1, 1'($urandom_range(1)), 1, value);
+            random_n = i % 4 == 3 ? 10'($urandom_range(1023)) : 10'($urandom_range(60, 4));
+            inside_window(1, 1'($urandom_range(1)), 1, random_n);
             wait_captures($urandom_range(6, 2));
         end
 
