@@ -68,10 +68,11 @@ build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.
 $(SCHEMATIC_COPIES) &: $(NETLISTS) scripts/schematic_copies.tcl
 	tclsh scripts/schematic_copies.tcl build/schematic $(NETLISTS)
 
-# main job: the hold bench at tt, with its plot
+# main job: the hold bench at tt, with its plot under build/
 hold: netlists layout pex
 	signoff sim signoff/gushold.toml hold --corner tt
-	tclsh meas/plot_hold.tcl $(HOLD_RUN)/held.txt doc/hold.png
+	tclsh meas/plot_hold.tcl $(HOLD_RUN)/held.txt build/hold.png
+	@echo "plot of the held samples: build/hold.png"
 
 # sequencer: gate netlist on sg13g2_stdcell (typical corner), the Verilator testbench around the
 # model and the Icarus reset test of the netlist. The bench command builds its own copy in its run folder.
@@ -99,6 +100,13 @@ $(SEQUENCER_BUILD)/gates/sequencer_tb.vvp: tb/sequencer_tb.sv $(SEQUENCER_BUILD)
 	@mkdir -p $(@D)
 	iverilog -g2012 -s sequencer_tb -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v >$(@D)/build.log 2>&1 || { tail -20 $(@D)/build.log; exit 1; }
 
+# the gate netlist as the d_cosim instance of spice/gushold.spice (benches/cosim.spice)
+COSIM := $(SEQUENCER_BUILD)/sequencer_cosim.vvp
+
+$(COSIM): cosim/sequencer_cosim.v $(SEQUENCER_BUILD)/sequencer_gates.v
+	@mkdir -p $(@D)
+	iverilog -g2012 -s sequencer_cosim -o $@ $^ $(STDCELL_VERILOG)/sg13g2_stdcell.v $(STDCELL_VERILOG)/sg13g2_udp.v >$(@D)/cosim.log 2>&1 || { tail -20 $(@D)/cosim.log; exit 1; }
+
 tcltest:
 	tclsh tests/all.tcl
 
@@ -107,7 +115,7 @@ tcltest:
 SIGNOFF_RUNS := $(CONFIGS:signoff/%.toml=signoff-%)
 .PHONY: $(SIGNOFF_RUNS)
 
-signoff: netlists layout pex
+signoff: netlists layout pex $(COSIM)
 	$(MAKE) --no-print-directory -j $(words $(CONFIGS)) --output-sync=target $(SIGNOFF_RUNS)
 
 $(SIGNOFF_RUNS): signoff-%:
