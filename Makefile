@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists layout pex layout-png hold crossed mismatch test tcltest signoff clean
+.PHONY: all netlists layout pex layout-png hold crossed mismatch converged test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -58,6 +58,15 @@ crossed: netlists layout pex
 mismatch: netlists layout pex
 	signoff sim --out build/signoff/mismatch crossed/mismatch.toml hold --corner tt,ff_m40
 	tclsh scripts/mismatch_table.tcl build/signoff/mismatch/spec/hold
+
+# converged hold runs, outside CI: the four corners, 10 mismatch seeds at tt, both ends of the
+# input common mode, and tt once more at a ten times tighter reltol. A run that gives no figure
+# still leaves the others' table, and the table step then fails.
+CONVERGED_JOBS ?= 6
+converged: netlists layout pex
+	-signoff sim -j $(CONVERGED_JOBS) --out build/converged crossed/converged.toml hold
+	-signoff sim -j 1 --out build/converged_check crossed/converged_check.toml hold
+	tclsh scripts/converged_table.tcl build/converged/spec/hold build/converged_check/spec/hold >doc/converged_runs.rst
 
 # a parent netlist holds its children, so every leaf rebuilds when any schematic changes
 build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym) $(wildcard xschem/*.sch)

@@ -12,7 +12,6 @@ vvddlb vddlb 0 {vddl}
 
 * input, 25 ohm a side
 .param fin = 9.765625e6
-.param vin_cm = 1.2
 vsrcp srcp 0 sin({vin_cm} 0.4 {fin} 0 0 20)
 vsrcn srcn 0 sin({vin_cm} -0.4 {fin} 0 0 20)
 rsrcp srcp inp 25
