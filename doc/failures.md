@@ -317,3 +317,23 @@ signoff/gushold.toml startup --corner ff_m40`, commit 652a7a4). The settled outp
 the CMFB block moved from -1.67 to +0.34 mV to +0.39 to +4.75 mV over the corners on the layout
 (`signoff run signoff/cmfb.toml`). Wider injection dummies hardly move it (schematic, ff_m40: 7.7 mV at
 0.15 um, 5.2 mV at 0.25 um), so they stay at 0.15 um.
+
+## Common-mode check refused the input common-mode ends
+With the input common mode at 1.3 V (ss_125) or 1.1 V (ff_m40) the first reading after the preset
+lay 34 mV from VCM, so the capture check refused the hold run, while from the sixth capture on the
+readings were within a few mV. The output common mode itself was fine: VCM had moved. The preset put
+SUM at VCM in the first hold, but a hold leaves SUM as far below VCM as the input common mode lies
+above it. On the first track the bottom plates jumped by the 0.1 V of input common mode and the SUM
+reset switches dumped 2 Cs x 0.1 V into VCM, which its 50 kohm divider took about a microsecond to
+drain (VCM read 1.234 V at the first reading at ss_125, `signoff sim signoff/gushold.toml hold
+--corner ss_125 --at vin_cm=1.3`). The preset now puts SUM at 2 VCM - vin_cm, the level a hold
+leaves, and the same runs read every common mode within 4 mV of VCM. The check stays as it was. In
+a chip the same charge goes into VCM once after a long reset, which the sequencer's 20 warm-up
+captures cover.
+
+## Co-simulated netlist runs only once
+The other transient benches take the preset values from a short first transient and then reset.
+With the sequencer in d_cosim the second transient stopped with "This VVP simulation has already run
+and can not be reused", and the Icarus instance saw no ports. The cosim bench runs one transient,
+with OUT and SUM preset at 1.2 V and the CMFB sense node at 0.9 V (VCMREF at tt), and only the test
+captures after the 20 warm-up captures are measured.
