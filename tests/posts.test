@@ -242,4 +242,25 @@ test cosim-2.6 {truncated raw file} -body {
     failure [post cosim [file join $cases_directory truncated_binary.ngraw]]
 } -match glob -result {1 0 {cosim: *truncated_binary.ngraw: truncated, *}}
 
+# Settling plot
+test plot-settle-1.1 {PNG of the +FS step} -body {
+    set png [scratch_path settle.png]
+    set result [run_post plot_settle [settle_case settle_plot] 3.3 1.2 $png]
+    set channel [open $png rb]
+    binary scan [read $channel 24] a8x8IuIu magic width height
+    close $channel
+    list [dict get $result status] [expr {$magic eq "\x89PNG\r\n\x1a\n"}] $width $height
+} -result {0 1 640 480}
+
+test plot-settle-1.2 {one capture is not a step} -body {
+    set result [run_post plot_settle [write_case settle_one.raw binary captures 1 input levels levels {0.8} after 1e-6 step 0.5e-9] \
+                    3.3 1.2 [scratch_path settle_one.png]]
+    list [dict get $result status] [dict get $result stderr]
+} -match glob -result {1 {plot_settle: *settle_one.raw: the step needs two captures, found 1}}
+
+test plot-settle-1.3 {truncated raw file} -body {
+    set result [run_post plot_settle [file join $cases_directory truncated_binary.ngraw] 3.3 1.2 [scratch_path truncated.png]]
+    list [dict get $result status] [dict get $result stderr]
+} -match glob -result {1 {plot_settle: *truncated_binary.ngraw: truncated, *}}
+
 finish_tests
