@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any circuit existed. Each finding below came with a concrete failing case,
 and the plan was changed before design work began. The second table holds the cases of a second
-reading of the plan, which were taken along with the first transistor build, and the third the
-findings on that build itself, which were taken along with the drawn core. No limit of the
-specification was eased for any of them.
+reading of the plan, which were taken along with the first transistor build, the third the
+findings on that build itself, which were taken along with the drawn core, and the fourth the
+findings on the drawn core, which were taken along with the model and the sequencer. No limit of
+the specification was eased for any of them.
 
 Findings on the plan
 --------------------
@@ -143,26 +144,32 @@ Second reading of the plan
      - serious
      - The sequencer makes 20 captures at N = 4 with READY and CAPTURE suppressed after reset
        (sequencer description, timing rules). The transistor side is covered by the startup_rail row.
-     - startup_rail; the sequencer bench once the sequencer is built (pending).
+     - startup_rail; the sequencer bench (rule checks on the RTL and the gate netlist, resets in a
+       track, a hold and the test sequence); the cosim row cosim_warmup (20 warm-up captures with the
+       gate netlist driving the transistors).
    * - S3
      - At N = 4 a READY clocked on CLK rising is still high at 80 ns, after phi1e has reset the output.
      - serious
      - READY rises 60 ns after the capture at N = 4 and falls on the CLK falling edge that starts
        track; its rising edge is the read instant (sequencer description, timing rules).
-     - The sequencer bench (pending).
+     - The sequencer bench (READY against the model's output at N = 4); the cosim rows cosim_rules
+       and cosim_ready_hold.
    * - S4
      - A sequencer that advances MODE on the captured edge can swap BP from +VREF to -VREF before SUM
        opens at ss.
      - serious
      - MODE changes only with WIN's rising edge and holds until the next one (sequencer description, timing rules).
        The bench strobes already follow this rule.
-     - selftest (MODE from flip-flops on the WIN edge); the sequencer bench (pending).
+     - selftest (MODE from flip-flops on the WIN edge); the sequencer bench; the cosim row
+       cosim_rules; the planted fault of a MODE on the captured edge was tried by hand and caught by the
+       sequencer bench (461835 failures), the planted ``sequencer_count_off_by_one`` is a fault of the
+       configuration.
    * - S5
      - CAPTURE could mark the captured edge or follow it, so LMS pairing can be one sample off.
      - serious
      - CAPTURE is high at the CLK rising edge that is captured and low at every other edge
        (sequencer description, timing rules).
-     - The sequencer bench (pending).
+     - The sequencer bench (against the model's sampling instants); the cosim row cosim_rules.
 
 Review of the first transistor build
 ------------------------------------
@@ -229,3 +236,47 @@ Review of the first transistor build
      - ``stress-4.5`` to ``stress-4.7`` (worst of several records); the stress row at ff_m40, -40 and
        125 C.
 
+Review of the drawn core
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - At the default reltol of 1e-3 the simulated phi1e edge moved by up to 6.5 ps between captures,
+       which held the 32-point SFDR near 87 dB at every corner with no harmonic structure, so the CI
+       figure measured the simulator and a model fitted to it would model the simulator.
+     - serious
+     - hold prints ``edge_spread_ps``. The converged setting (gear, reltol 1e-4, trtol 1) keeps the
+       spread near 0.1 to 0.3 ps for 1.5 times the run time, and a run at reltol 1e-5 checks it. The
+       model bench's transistor run uses it, and the CI hold figure is labelled a floor.
+     - ``hold-4.1`` to ``hold-4.4`` (edge spread of known records); ``make converged``
+       (``doc/converged_sfdr.rst``); the model bench at tt.
+   * - 21
+     - With the input common mode at 1.3 V (ss_125) or 1.1 V (ff_m40) the first reading lay 34 mV off
+       VCM and the capture check refused the run.
+     - minor
+     - The preset put SUM at VCM, so the first track dumped 2 Cs times the input common-mode offset into
+       VCM. The preset now puts SUM where a hold leaves it (``doc/failures.md``); the check is
+       unchanged. Converged runs at 1.1 and 1.3 V at the slow and fast corners give the range.
+     - ``make converged`` (row sfdr_input_common_mode at ss_125, ss_m40 and ff_m40).
+   * - 22
+     - hold took bin 7 as the fundamental whatever the input, so a run at bin 27 printed -98.7 dB.
+     - minor
+     - The fundamental bin comes from the input's measured frequency and the capture rate
+       (``dft_alias_bin``), and a tone that is not coherent is refused. The model's records use the
+       same procedure.
+     - ``hold-5.1``, ``hold-5.2`` (bin 27 lands in bin 5, with a third harmonic at -60 dBc),
+       ``dft-4.1`` to ``dft-4.5``.
+   * - 23
+     - ``make`` on a fresh clone rewrote the committed doc/hold.png, whose caption named another run.
+     - minor
+     - The main job writes build/hold.png and says so. ``make plots`` renews the committed plots from the
+       runs that the datasheet names.
+     - The main job on a clean clone.
