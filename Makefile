@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists layout pex layout-png hold crossed mismatch converged test tcltest signoff clean
+.PHONY: all netlists layout pex layout-png plots hold crossed mismatch converged test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -47,6 +47,14 @@ build/pex/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml script
 PYTHON_EXE ?= python3
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
+
+# The committed plots, renewed from the runs that the datasheet names: the converged hold run at tt
+# (make converged) and the settle run at tt (signoff sim signoff/gushold.toml settle --corner tt)
+PLOT_HOLD_RUN ?= build/converged/spec/hold/tt
+PLOT_SETTLE_RUN ?= build/signoff/gushold.sim.settle/spec/settle/tt
+plots: layout-png
+	tclsh meas/plot_hold.tcl $(PLOT_HOLD_RUN)/held.txt doc/hold.png
+	tclsh meas/plot_settle.tcl $(PLOT_SETTLE_RUN)/capture.raw 3.3 1.2 doc/settle.png
 
 # crossed corners, outside CI: every block bench of crossed/crossed.toml at every crossing
 CROSSED_BENCHES := phase_gen bootswitch_ron ota_gain cmfb_tran bias_start selftest
