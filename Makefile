@@ -11,7 +11,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 SCHEMATIC_COPIES := $(LEAVES:%=build/schematic/%_sch.spice)
 
-.PHONY: all netlists layout pex layout-png hold crossed mismatch test tcltest signoff clean
+.PHONY: all netlists layout pex layout-png hold crossed mismatch model test tcltest signoff clean
 all: hold
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -72,6 +72,18 @@ $(SCHEMATIC_COPIES) &: $(NETLISTS) scripts/schematic_copies.tcl
 hold: netlists layout pex
 	signoff sim signoff/gushold.toml hold --corner tt
 	tclsh meas/plot_hold.tcl $(HOLD_RUN)/held.txt doc/hold.png
+
+# real-number model with its coherent-sine testbench, in Verilator
+MODEL_DIR ?= build/model
+MODEL_SOURCES := model/gushold_model.sv model/gushold_model_tb.sv
+VERILATOR_FLAGS := --binary --timing -Wall -Wno-DECLFILENAME --top-module gushold_model_tb
+
+model: $(MODEL_DIR)/gushold_model_tb
+
+$(MODEL_DIR)/gushold_model_tb: $(MODEL_SOURCES)
+	@mkdir -p $(MODEL_DIR)
+	verilator $(VERILATOR_FLAGS) -Mdir $(MODEL_DIR)/obj -o gushold_model_tb $(MODEL_SOURCES) >$(MODEL_DIR)/build.log 2>&1 || { tail -20 $(MODEL_DIR)/build.log; exit 1; }
+	cp $(MODEL_DIR)/obj/gushold_model_tb $@
 
 tcltest:
 	tclsh tests/all.tcl
