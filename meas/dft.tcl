@@ -49,3 +49,86 @@ proc dft_sfdr {values fundamental} {
     set spur [expr {max($spur, $signal * 1e-30)}]
     return [expr {10 * log10($signal / $spur)}]
 }
+
+# One-sided power as dft_power gives it, by an iterative radix-2 FFT, for a
+# power-of-two count of values
+proc dft_fft_power {values} {
+    set count [llength $values]
+    if {$count < 4 || ($count & ($count - 1)) != 0} {
+        error "an FFT needs a power of two of at least four values, not $count"
+    }
+    foreach value $values {
+        if {![string is double -strict $value]} {
+            error "'$value' is not a number"
+        }
+    }
+
+    # Bit-reversed order
+    set bits [expr {int(round(log($count) / log(2)))}]
+    set real [lrepeat $count 0.0]
+    set imaginary [lrepeat $count 0.0]
+    for {set index 0} {$index < $count} {incr index} {
+        set reversed 0
+        for {set bit 0} {$bit < $bits} {incr bit} {
+            set reversed [expr {($reversed << 1) | (($index >> $bit) & 1)}]
+        }
+        lset real $reversed [expr {double([lindex $values $index])}]
+    }
+
+    # Butterflies, with each twiddle angle taken modulo the count as in dft_power
+    for {set span 1} {$span < $count} {set span [expr {2 * $span}]} {
+        set stride [expr {$count / (2 * $span)}]
+        for {set offset 0} {$offset < $span} {incr offset} {
+            set angle [expr {-2 * acos(-1) * (($offset * $stride) % $count) / $count}]
+            set cosine [expr {cos($angle)}]
+            set sine [expr {sin($angle)}]
+            for {set top $offset} {$top < $count} {incr top [expr {2 * $span}]} {
+                set bottom [expr {$top + $span}]
+                set bottom_real [lindex $real $bottom]
+                set bottom_imaginary [lindex $imaginary $bottom]
+                set product_real [expr {$bottom_real * $cosine - $bottom_imaginary * $sine}]
+                set product_imaginary [expr {$bottom_real * $sine + $bottom_imaginary * $cosine}]
+                set top_real [lindex $real $top]
+                set top_imaginary [lindex $imaginary $top]
+                lset real $top [expr {$top_real + $product_real}]
+                lset imaginary $top [expr {$top_imaginary + $product_imaginary}]
+                lset real $bottom [expr {$top_real - $product_real}]
+                lset imaginary $bottom [expr {$top_imaginary - $product_imaginary}]
+            }
+        }
+    }
+
+    set powers {}
+    for {set bin 0} {$bin <= $count / 2} {incr bin} {
+        set power [expr {([lindex $real $bin] ** 2 + [lindex $imaginary $bin] ** 2) / double($count) ** 2}]
+        if {$bin > 0 && 2 * $bin < $count} {
+            set power [expr {2 * $power}]
+        }
+        lappend powers $power
+    }
+    return $powers
+}
+
+# Power spectrum by the FFT where the count allows it, otherwise by the DFT
+proc dft_spectrum {values} {
+    set count [llength $values]
+    if {$count >= 4 && ($count & ($count - 1)) == 0} {
+        return [dft_fft_power $values]
+    }
+    return [dft_power $values]
+}
+
+# Fundamental over everything else but DC, in dB
+proc dft_sndr {values fundamental} {
+    set powers [dft_spectrum $values]
+    if {$fundamental < 1 || $fundamental >= [llength $powers]} {
+        error "fundamental bin $fundamental is outside 1 to [expr {[llength $powers] - 1}]"
+    }
+    set signal [lindex $powers $fundamental]
+    if {$signal <= 1e-20 * [tcl::mathfunc::max {*}$powers]} {
+        error "no power in the fundamental bin $fundamental"
+    }
+    set rest [expr {[tcl::mathop::+ {*}[lrange $powers 1 end]] - $signal}]
+    set rest [expr {max($rest, $signal * 1e-30)}]
+    return [expr {10 * log10($signal / $rest)}]
+}

@@ -27,6 +27,7 @@ module gushold_model_tb;
     int decimation;
     real amplitude;
     real aperture_ns;
+    real droop_v_per_s;
     real frequency;
     string held_path;
     int held_file;
@@ -58,6 +59,7 @@ module gushold_model_tb;
         realtime edge_time;
         real held;
         real later;
+        real allowed;
         int unsigned count_before;
 
         points = required_int("points");
@@ -68,6 +70,8 @@ module gushold_model_tb;
             $fatal(1, "gushold_model_tb: plusarg +amplitude is missing");
         if (!$value$plusargs("aperture_ns=%f", aperture_ns))
             $fatal(1, "gushold_model_tb: plusarg +aperture_ns is missing");
+        if (!$value$plusargs("droop_v_per_s=%f", droop_v_per_s))
+            $fatal(1, "gushold_model_tb: plusarg +droop_v_per_s is missing");
         if (!$value$plusargs("held=%s", held_path))
             $fatal(1, "gushold_model_tb: plusarg +held is missing");
         if (decimation < 4)
@@ -85,6 +89,14 @@ module gushold_model_tb;
             @(posedge clk);
             #300ps win = 1;
             @(negedge clk);
+
+            // The input's value at the sampling instant goes on vin 1 ps ahead of it
+            fork
+                begin
+                    automatic realtime instant = $realtime + (CLK_PERIOD_NS / 2 + aperture_ns) * 1000.0;
+                    #((CLK_PERIOD_NS / 2 + aperture_ns) * 1ns - 1ps) vin = input_at(instant);
+                end
+            join_none
             #(CLK_PERIOD_NS / 4 * 1ns);
             if (vout != 0.0) begin
                 $display("capture %0d: vout %g V in track, 0 expected", capture, vout);
@@ -92,12 +104,11 @@ module gushold_model_tb;
             end
             count_before = samples;
 
-            // Captured edge, with the input set 1 ps ahead of the sampling instant
+            // Captured edge
             @(posedge clk);
             edge_time = $realtime;
             #300ps win = 0;
-            #(aperture_ns * 1ns - 301ps) vin = input_at(edge_time + aperture_ns * 1000.0);
-            #(READING_NS * 1ns - aperture_ns * 1ns + 1ps);
+            #(READING_NS * 1ns - 300ps);
             held = vout;
             if (samples != count_before + 1) begin
                 $display("capture %0d: %0d sampling instants, 1 expected", capture, samples - count_before);
@@ -105,7 +116,9 @@ module gushold_model_tb;
             end
             #(5ns);
             later = vout;
-            if ((later - held) ** 2 > 1e-12) begin
+            // Droop alone, renewed every ns, may move it
+            allowed = 1e-9 + 6e-9 * (droop_v_per_s < 0.0 ? -droop_v_per_s : droop_v_per_s);
+            if ((later - held) ** 2 > allowed ** 2) begin
                 $display("capture %0d: vout moved %g V between 50 and 55 ns", capture, later - held);
                 failures++;
             end

@@ -74,4 +74,44 @@ test dft-3.4 {fundamental outside the spectrum fails} -body {
     dft_sfdr [tones {{7 0.8 0}}] 17
 } -returnCodes error -result {fundamental bin 17 is outside 1 to 16}
 
+# FFT and SNDR
+test dft-4.1 {FFT gives the DFT's spectrum} -body {
+    set values [tones {{7 0.8 0.4} {11 0.8e-3 1.1} {16 0.1e-3 0}} 0.3]
+    set largest 0.0
+    foreach slow [dft_power $values] fast [dft_fft_power $values] {
+        set largest [expr {max($largest, abs($slow - $fast))}]
+    }
+    expr {$largest < 1e-15}
+} -result 1
+
+test dft-4.2 {SNDR adds every spur, DC left out} -body {
+    set single [dft_sndr [tones {{7 0.8 0} {11 0.8e-3 0}} 0.5] 7]
+    set double [dft_sndr [tones {{7 0.8 0} {11 0.8e-3 0} {3 0.8e-3 0.2}}] 7]
+    list [format %.3f $single] [format %.3f $double]
+} -result {60.000 56.990}
+
+test dft-4.3 {4096-point tone at the numerical floor, and a spur at -80 dBc} -body {
+    set pure {}
+    set spurred {}
+    for {set n 0} {$n < 4096} {incr n} {
+        set tone [expr {0.8 * sin(2 * acos(-1) * 893 * $n / 4096.0 + 0.3)}]
+        lappend pure $tone
+        lappend spurred [expr {$tone + 0.8e-4 * cos(2 * acos(-1) * 1417 * $n / 4096.0)}]
+    }
+    list [expr {[dft_sndr $pure 893] > 250}] [format %.3f [dft_sndr $spurred 893]] \
+        [format %.3f [dft_sfdr $spurred 893]]
+} -result {1 80.000 80.000}
+
+test dft-4.4 {FFT refuses a count that is not a power of two} -body {
+    dft_fft_power [lrange [tones {{7 0.8 0}}] 0 23]
+} -returnCodes error -result {an FFT needs a power of two of at least four values, not 24}
+
+test dft-4.5 {FFT refuses a value that is not a number} -body {
+    dft_fft_power [lreplace [tones {{7 0.8 0}}] 3 3 nan0]
+} -returnCodes error -result {'nan0' is not a number}
+
+test dft-4.6 {SNDR fails without power in the fundamental} -body {
+    dft_sndr [tones {{5 0.8 0}}] 7
+} -returnCodes error -result {no power in the fundamental bin 7}
+
 finish_tests

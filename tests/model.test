@@ -1,0 +1,171 @@
+# Real-number model: its parameters from block figures, and its runs through the DFT path
+
+source [file join [file dirname [info script]] cases support.tcl]
+source [file join $project_directory meas model.tcl]
+
+# One Verilator build for every run below. Without Verilator the build fails, and so
+# does every test that runs the model.
+set build_directory [scratch_path verilator]
+set build_failure ""
+if {[catch {exec make -s -C $project_directory model MODEL_DIR=$build_directory >& [scratch_path make.log]}]} {
+    set channel [open [scratch_path make.log]]
+    set build_failure [string trim [read $channel]]
+    close $channel
+}
+
+proc model_binary {} {
+    if {$::build_failure ne ""} {
+        error "the model did not build: $::build_failure"
+    }
+    return [file join $::build_directory gushold_model_tb]
+}
+
+# Every error term off
+set ideal [dict create aperture_ns 0.3 track_gain 1 track_cubic 0 ota_inverse_1 0 \
+               ota_inverse_2 0 ota_inverse_3 0 ota_inverse_4 0 ota_inverse_5 0 beta 1 \
+               settled_fraction 1 droop_v_per_s 0 noise_uv 0]
+
+proc run_model {name parameters points bin {noise 0}} {
+    return [model_run [model_binary] [scratch_path $name] $parameters $points $bin 1 $noise]
+}
+
+# Inputs of the held samples, as the testbench writes them
+proc model_inputs {name points} {
+    set channel [open [file join [scratch_path $name] held_$points.txt]]
+    set lines [lrange [split [string trim [read $channel]] "\n"] 1 end]
+    close $channel
+    return [lmap line $lines {lindex $line 3}]
+}
+
+# SFDR of a tone of amplitude a through v + c v^3
+proc cubic_sfdr {amplitude cubic} {
+    set first [expr {$amplitude + 0.75 * $cubic * $amplitude ** 3}]
+    set third [expr {0.25 * abs($cubic) * $amplitude ** 3}]
+    return [expr {20 * log10($first / $third)}]
+}
+
+# Model runs
+test model-1.1 {every error term off reads SFDR at the numerical floor} -body {
+    set helds [run_model ideal $ideal 32 25]
+    set inputs [model_inputs ideal 32]
+    set largest 0.0
+    foreach held $helds input $inputs {
+        set largest [expr {max($largest, abs($held - $input))}]
+    }
+    list [expr {$largest < 1e-12}] [expr {[dft_sfdr $helds [model_alias_bin 25 32]] > 250}]
+} -result {1 1}
+
+test model-1.2 {bootswitch third-order coefficient gives its HD3 within 0.1 dB} -body {
+    set helds [run_model cubic [dict replace $ideal track_cubic 1e-3] 32 25]
+    set sfdr [dft_sfdr $helds 7]
+    list [near $sfdr [cubic_sfdr 0.8 1e-3] 0.1] [format %.1f $sfdr]
+} -result {1 75.9}
+
+test model-1.3 {a positive coefficient raises the largest sample} -body {
+    set helds [run_model cubic_sign [dict replace $ideal track_cubic 1e-3] 32 25]
+    set inputs [model_inputs cubic_sign 32]
+    set index [lsearch -real [lmap x $inputs {expr {abs($x)}}] [tcl::mathfunc::max {*}[lmap x $inputs {expr {abs($x)}}]]]
+    set input [lindex $inputs $index]
+    near [expr {[lindex $helds $index] - $input}] [expr {1e-3 * $input ** 3}] 1e-12
+} -result 1
+
+test model-1.4 {OTA third-order input is divided by the feedback factor} -body {
+    set parameters [dict replace $ideal ota_inverse_3 2e-4 beta 0.5]
+    set helds [run_model ota $parameters 32 25]
+    near [dft_sfdr $helds 7] [cubic_sfdr 0.8 -4e-4] 0.1
+} -result 1
+
+test model-1.5 {held noise of 100 uV over 4096 samples} -body {
+    set helds [run_model noise [dict replace $ideal noise_uv 100] 4096 3203 1]
+    set inputs [model_inputs noise 4096]
+    set squares 0.0
+    foreach held $helds input $inputs {
+        set squares [expr {$squares + ($held - $input) ** 2}]
+    }
+    set rms [expr {sqrt($squares / 4096)}]
+    set expected [expr {10 * log10(0.8 ** 2 / 2 / 1e-8)}]
+    list [near $rms 100e-6 5e-6] [near [dft_sndr $helds 893] $expected 0.3]
+} -result {1 1}
+
+test model-1.6 {gain terms and droop at the reading} -body {
+    set parameters [dict replace $ideal settled_fraction 0.999 droop_v_per_s -1e3]
+    set helds [run_model gain $parameters 32 25]
+    set inputs [model_inputs gain 32]
+    set ratio [expr {([lindex $helds 0] + 49e-6) / [lindex $inputs 0]}]
+    near $ratio 0.999 1e-9
+} -result 1
+
+test model-2.1 {a missing parameter stops the model} -body {
+    model_run [model_binary] [scratch_path missing] [dict remove $ideal beta] 32 25 1 0
+} -returnCodes error -match glob -result {the model run over 32 samples stopped*}
+
+test model-2.2 {the stop names the parameter} -body {
+    catch {model_run [model_binary] [scratch_path missing_name] [dict remove $ideal beta] 32 25 1 0}
+    set channel [open [file join [scratch_path missing_name] model_32.log]]
+    set text [read $channel]
+    close $channel
+    string match {*plusarg +beta is missing*} $text
+} -result 1
+
+# Parameters from block figures
+test model-3.1 {OTA inverse from a gain curve 1/A = h0 + h2 v^2} -body {
+    set curve {}
+    foreach v {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8} {
+        lappend curve [list $v 0 [expr {1.0 / (2.5e-4 + 5e-5 * $v ** 2)}]]
+    }
+    lmap value [model_ota_inverse $curve] {format %.4g [expr {$value + 0.0}]}
+} -match glob -result {0.00025 * 1.667e-05 * *}
+
+test model-3.2 {OTA inverse: odd terms exact, even terms zero} -body {
+    set curve {}
+    foreach v {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8} {
+        lappend curve [list $v 0 [expr {1.0 / (2.5e-4 + 5e-5 * $v ** 2)}]]
+    }
+    lassign [model_ota_inverse $curve] a1 a2 a3 a4 a5
+    list [near $a1 2.5e-4 1e-12] [near $a2 0 1e-12] [near $a3 [expr {5e-5 / 3}] 1e-12] [near $a4 0 1e-12]
+} -result {1 1 1 1}
+
+test model-3.3 {too few gain levels fail} -body {
+    model_ota_inverse {{0 0 4000} {0.4 0 3900} {-0.4 0 3900}}
+} -returnCodes error -result {the OTA gain curve has 3 levels, at least 7 are needed}
+
+# Output a sin x + c a^3 (3 sin x - sin 3x)/4 of a source of amplitude a
+proc tracked_harmonics {amplitude cubic phase} {
+    set first [expr {$amplitude + 0.75 * $cubic * $amplitude ** 3}]
+    set third [expr {-0.25 * $cubic * $amplitude ** 3}]
+    return [list $amplitude 0.0 [expr {$first * cos($phase)}] [expr {$first * sin($phase)}] \
+                [expr {$third * cos(3 * $phase)}] [expr {$third * sin(3 * $phase)}]]
+}
+
+test model-3.4 {tracking coefficient and its sign from the harmonics} -body {
+    set positive [model_track {*}[tracked_harmonics 0.8 2e-6 -0.01]]
+    set negative [model_track {*}[tracked_harmonics 0.8 -2e-6 -0.01]]
+    list [near [dict get $positive cubic] 2e-6 2e-11] [near [dict get $negative cubic] -2e-6 2e-11] \
+        [near [dict get $positive quadrature] 0 1e-9]
+} -result {1 1 1}
+
+test model-3.5 {a tracking run without a fundamental fails} -body {
+    model_track 0.8 0 0.01 0 0 0
+} -returnCodes error -result {the tracking run's fundamental is 0.0100 V for a source of 0.8000 V}
+
+test model-3.6 {held noise and droop from the hold state} -body {
+    set state [model_hold_state 0.5 2e-12 1e-12 300 0.875 2e-12 120e-6]
+    list [format %.2f [dict get $state sampled_uv]] [format %.2f [dict get $state noise_uv]] \
+        [format %.4g [dict get $state droop_v_per_s]]
+} -result {68.80 138.32 -0.5}
+
+test model-3.7 {hold state off its common mode fails} -body {
+    model_hold_state 25 0 0 300 0.875 2e-12 120e-6
+} -returnCodes error -result {the hold state's output common mode is 25 mV from VCM}
+
+test model-3.8 {log lines with a wrong count or a word fail} -body {
+    list [catch {model_lines "curve 0.1 0.2\n" curve 3} one] $one \
+        [catch {model_lines "curve 0.1 0.2 nan\n" curve 3} two] $two \
+        [catch {model_lines "other 1 2 3\n" curve 3} three] $three
+} -result {1 {'curve 0.1 0.2' holds 2 numbers, 3 expected} 1 {'curve 0.1 0.2 nan' holds 'nan', which is not a finite number} 1 {no 'curve' line in the log}}
+
+test model-3.9 {alias bins} -body {
+    list [model_alias_bin 25 32] [model_alias_bin 3203 4096] [model_alias_bin 7 32]
+} -result {7 893 7}
+
+finish_tests
