@@ -8,23 +8,6 @@
 // the input's value at that instant on vin before it (we update vin 1 ps early with the
 // value at the instant), because vin carries no waveform between its updates. DC and slow
 // inputs need nothing. sampled_at is in this module's time unit (1 ps), as $realtime gives it.
-//
-// Every circuit figure comes in as a plusarg from block runs at the corner, and the model
-// stops with an error when one is missing:
-//
-// | plusarg              | meaning                                                        |
-// |----------------------|----------------------------------------------------------------|
-// | +aperture_ns         | sampling instant after track ends (CLK rising)                 |
-// | +track_gain          | bootswitch tracking gain at the input frequency                |
-// | +track_cubic         | bootswitch tracking error per V^3 (differential, in phase)     |
-// | +ota_inverse_1 to _5 | OTA input per V^k of output: 1/A0, then the gain curve         |
-// | +beta                | feedback factor Cs/(Cs + Cp) of the hold loop                  |
-// | +settled_fraction    | held value 50 ns after CLK rising over its final value        |
-// | +droop_v_per_s       | differential drift in hold from the summing-node leakage       |
-// | +noise_uv            | held noise, rms, added as a Gaussian draw at each sample       |
-// | +seed                | seed of the noise draws                                        |
-//
-// +noise_off leaves the noise out; the other terms stay.
 
 `timescale 1ps / 1fs
 
@@ -45,17 +28,18 @@ module gushold_model #(
     output realtime     sampled_at  // time of the last sampling instant
 );
 
-    // Parameters from the block runs
-    real aperture_ns;
-    real track_gain;
-    real track_cubic;
-    real ota_inverse [1:5];
-    real beta;
-    real settled_fraction;
-    real droop_v_per_s;
-    real noise_uv;
-    int  seed;
-    bit  noise_off;
+    // Circuit figures, each a plusarg of the same name from the block runs at the corner, so
+    // one build serves every corner. A missing one stops the model.
+    real aperture_ns;           // sampling instant after track ends (CLK rising)
+    real track_gain;            // bootswitch tracking gain at the input frequency
+    real track_cubic;           // bootswitch tracking error per V^3, differential
+    real ota_inverse [1:5];     // OTA input per V^k of output (+ota_inverse_1 to 5), 1/A0 first
+    real beta;                  // feedback factor Cs/(Cs + Cp) in hold
+    real settled_fraction;      // held value 50 ns after CLK rising over its final value
+    real droop_v_per_s;         // differential drift in hold from the summing-node leakage
+    real noise_uv;              // held noise, rms, one Gaussian draw a sample
+    int  seed;                  // seed of the noise draws
+    bit  noise_off;             // +noise_off leaves the noise out
 
     function automatic real required_real(input string name);
         real value;
