@@ -2,6 +2,7 @@
 .include $ROOT/spice/sample_hold.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 .include $ROOT/benches/include/fixture.spice
+.include $ROOT/benches/include/strobe.spice
 .include $ROOT/benches/include/mode_input.spice
 .include $ROOT/benches/include/preset.spice
 
@@ -11,8 +12,9 @@ vvddlb vddlb 0 {vddl}
 
 * input, 25 ohm a side
 .param fin = 9.765625e6
-vsrcp srcp 0 sin(1.2 0.4 {fin} 0 0 20)
-vsrcn srcn 0 sin(1.2 -0.4 {fin} 0 0 20)
+.param vin_cm = 1.2
+vsrcp srcp 0 sin({vin_cm} 0.4 {fin} 0 0 20)
+vsrcn srcn 0 sin({vin_cm} -0.4 {fin} 0 0 20)
 rsrcp srcp inp 25
 rsrcn srcn inn 25
 

@@ -50,6 +50,53 @@ proc dft_sfdr {values fundamental} {
     return [expr {10 * log10($signal / $spur)}]
 }
 
+# Bin of a tone in a record of points taken at sample_rate, folded into 1 to
+# points/2. A tone that does not fit a whole number of cycles is refused.
+proc dft_alias_bin {frequency sample_rate points} {
+    if {!($frequency > 0 && $sample_rate > 0)} {
+        error "frequency and sample rate must be positive"
+    }
+    set cycles [expr {$frequency * $points / $sample_rate}]
+    set bin [expr {round($cycles)}]
+    if {abs($cycles - $bin) > 0.05} {
+        error [format "the tone spans %.3f cycles of the %d-point record, so it is not coherent" $cycles $points]
+    }
+    set bin [expr {$bin % $points}]
+    if {2 * $bin > $points} {
+        set bin [expr {$points - $bin}]
+    }
+    if {$bin == 0} {
+        error "the tone aliases to DC"
+    }
+    return $bin
+}
+
+# Bin of the harmonic of the given order, folded like the fundamental
+proc dft_harmonic_bin {fundamental order points} {
+    set bin [expr {($fundamental * $order) % $points}]
+    if {2 * $bin > $points} {
+        set bin [expr {$points - $bin}]
+    }
+    return $bin
+}
+
+# Largest bin other than DC and the fundamental, as {bin power}
+proc dft_largest_spur {powers fundamental} {
+    set largest {0 -1.0}
+    for {set bin 1} {$bin < [llength $powers]} {incr bin} {
+        if {$bin != $fundamental && [lindex $powers $bin] > [lindex $largest 1]} {
+            set largest [list $bin [lindex $powers $bin]]
+        }
+    }
+    return $largest
+}
+
+# Power of a bin against the fundamental, held at -300 dBc for an exact zero
+proc dft_dbc {powers fundamental bin} {
+    set signal [lindex $powers $fundamental]
+    return [expr {10 * log10(max([lindex $powers $bin], $signal * 1e-30) / $signal)}]
+}
+
 # One-sided power as dft_power gives it, by an iterative radix-2 FFT, for a
 # power-of-two count of values
 proc dft_fft_power {values} {
@@ -131,4 +178,17 @@ proc dft_sndr {values fundamental} {
     set rest [expr {[tcl::mathop::+ {*}[lrange $powers 1 end]] - $signal}]
     set rest [expr {max($rest, $signal * 1e-30)}]
     return [expr {10 * log10($signal / $rest)}]
+}
+
+# SFDR as dft_sfdr gives it, from the FFT's spectrum where the count allows it
+proc dft_fft_sfdr {values fundamental} {
+    set powers [dft_spectrum $values]
+    if {$fundamental < 1 || $fundamental >= [llength $powers]} {
+        error "fundamental bin $fundamental is outside 1 to [expr {[llength $powers] - 1}]"
+    }
+    if {[lindex $powers $fundamental] <= 1e-20 * [tcl::mathfunc::max {*}$powers]} {
+        error "no power in the fundamental bin $fundamental"
+    }
+    set spur [lindex [dft_largest_spur $powers $fundamental] 0]
+    return [expr {-[dft_dbc $powers $fundamental $spur]}]
 }

@@ -290,8 +290,18 @@ proc model_held {path points} {
     return $values
 }
 
-# Bin of a coherent input after sampling, folded into 0 to points/2
-proc model_alias_bin {bin points} {
-    set folded [expr {$bin % $points}]
-    return [expr {min($folded, $points - $folded)}]
+# Bin of the model's input in its record, from the input frequency and the sampling
+# instants the testbench wrote, by the code the hold bench uses
+proc model_fundamental {path points bin} {
+    global model_decimation
+    set channel [open $path]
+    set lines [lsearch -all -inline -not -glob [split [string trim [read $channel]] "\n"] #*]
+    close $channel
+    if {[llength $lines] != $points} {
+        error "$path holds [llength $lines] samples, $points expected"
+    }
+    set span [expr {([lindex $lines end 2] - [lindex $lines 0 2]) * 1e-9}]
+    set sample_rate [expr {($points - 1) / $span}]
+    set frequency [expr {double($bin) / $points / ($model_decimation * 20e-9)}]
+    return [dft_alias_bin $frequency $sample_rate $points]
 }

@@ -113,12 +113,19 @@ proc run_bench {} {
     set folder [file join $directory model]
     set short_helds [model_run $binary $folder $parameters $short_points $short_bin $seed 0]
     set long_helds [model_run $binary $folder $parameters $long_points $long_bin $seed 1]
-    set model_sfdr [dft_sfdr $short_helds [model_alias_bin $short_bin $short_points]]
-    set long_fundamental [model_alias_bin $long_bin $long_points]
+    set short_fundamental [model_fundamental [file join $folder held_$short_points.txt] $short_points $short_bin]
+    set long_fundamental [model_fundamental [file join $folder held_$long_points.txt] $long_points $long_bin]
+    set model_sfdr [dft_sfdr $short_helds $short_fundamental]
     set model_sndr [dft_sndr $long_helds $long_fundamental]
+    set powers [dft_power $short_helds]
+    set model_hd3 [dft_dbc $powers $short_fundamental [dft_harmonic_bin $short_fundamental 3 $short_points]]
+    set model_spur [lindex [dft_largest_spur $powers $short_fundamental] 0]
     puts "model runs and spectra: [elapsed $start] s"
+    puts "model: fundamental in bin $short_fundamental of $short_points and bin $long_fundamental of $long_points"
 
-    set figures [list model_sndr_db $model_sndr %.3f model_sfdr_db $model_sfdr %.3f]
+    set figures [list model_sndr_db $model_sndr %.3f model_sfdr_db $model_sfdr %.3f \
+                     model_hd3_dbc $model_hd3 %.2f model_largest_spur_bin $model_spur %d \
+                     model_sfdr_4096_db [dft_fft_sfdr $long_helds $long_fundamental] %.3f]
 
     # Transistors on the same 32 samples, at tt alone
     if {$corner eq "tt"} {
@@ -135,7 +142,7 @@ proc run_bench {} {
         set text [read $channel]
         close $channel
         set transistor [dict create]
-        foreach {name required} {held_samples 1 sfdr_db 1 aperture_ns 1 edge_spread_ps 0} {
+        foreach {name required} {held_samples 1 sfdr_db 1 aperture_ns 1 edge_spread_ps 1 hd3_dbc 1 largest_spur_bin 1} {
             if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
                 dict set transistor $name $value
             } elseif {$required} {
@@ -148,12 +155,10 @@ proc run_bench {} {
         }
         lappend figures sfdr_delta_db [expr {$model_sfdr - [dict get $transistor sfdr_db]}] %.3f \
             transistor_sfdr_db [dict get $transistor sfdr_db] %.3f \
+            transistor_edge_spread_ps [dict get $transistor edge_spread_ps] %.3f \
+            transistor_hd3_dbc [dict get $transistor hd3_dbc] %.2f \
+            transistor_largest_spur_bin [dict get $transistor largest_spur_bin] %d \
             transistor_aperture_ns [dict get $transistor aperture_ns] %.4f
-        if {[dict exists $transistor edge_spread_ps]} {
-            lappend figures transistor_edge_spread_ps [dict get $transistor edge_spread_ps] %.3f
-        } else {
-            puts "meas/hold.tcl prints no edge spread yet"
-        }
     }
 
     foreach {name value format} $figures {

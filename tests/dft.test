@@ -74,8 +74,49 @@ test dft-3.4 {fundamental outside the spectrum fails} -body {
     dft_sfdr [tones {{7 0.8 0}}] 17
 } -returnCodes error -result {fundamental bin 17 is outside 1 to 16}
 
+# Alias bin of the input
+test dft-4.1 {bins 25, 27 and 7 of a 32-point record} -body {
+    set rate 12.5e6
+    lmap bin {25 27 7} {dft_alias_bin [expr {$bin * $rate / 32}] $rate 32}
+} -result {7 5 7}
+
+test dft-4.2 {bin 1601 of a 4096-point record} -body {
+    dft_alias_bin [expr {1601 * 12.5e6 / 4096}] 12.5e6 4096
+} -result 1601
+
+test dft-4.3 {a tone between bins is refused} -body {
+    dft_alias_bin [expr {25.3 * 12.5e6 / 32}] 12.5e6 32
+} -returnCodes error -match glob -result {*25.300 cycles*not coherent}
+
+test dft-4.4 {a tone at the sample rate aliases to DC} -body {
+    dft_alias_bin 12.5e6 12.5e6 32
+} -returnCodes error -result {the tone aliases to DC}
+
+test dft-4.5 {frequency of a sine from its crossings, and a flat input fails} -body {
+    set times {}
+    set values {}
+    for {set n 0} {$n <= 2900} {incr n} {
+        set time [expr {$n * 1e-9}]
+        lappend times $time
+        lappend values [expr {1.2 + 0.4 * sin(2 * acos(-1) * 9.765625e6 * $time + 0.3)}]
+    }
+    list [near [wave_frequency $times $values] 9.765625e6 10] \
+        [catch {wave_frequency $times [lrepeat [llength $times] 1.2]} message] $message
+} -result {1 1 {the signal does not vary, so it has no frequency}}
+
+test dft-5.1 {harmonic bins of bin 7 and bin 5 in 32 points} -body {
+    list [dft_harmonic_bin 7 2 32] [dft_harmonic_bin 7 3 32] [dft_harmonic_bin 5 3 32] [dft_harmonic_bin 5 7 32]
+} -result {14 11 15 3}
+
+test dft-5.2 {largest spur and its level, in both orders} -body {
+    set first [dft_power [tones {{7 0.8 0.4} {11 0.8e-3 0.2} {14 0.4e-3 0.1}}]]
+    set second [dft_power [tones {{7 0.8 0.4} {11 0.4e-3 0.2} {14 0.8e-3 0.1}}]]
+    list [lindex [dft_largest_spur $first 7] 0] [format %.2f [dft_dbc $first 7 11]] \
+        [lindex [dft_largest_spur $second 7] 0] [format %.2f [dft_dbc $second 7 11]]
+} -result {11 -60.00 14 -66.02}
+
 # FFT and SNDR
-test dft-4.1 {FFT gives the DFT's spectrum} -body {
+test dft-6.1 {FFT gives the DFT's spectrum} -body {
     set values [tones {{7 0.8 0.4} {11 0.8e-3 1.1} {16 0.1e-3 0}} 0.3]
     set largest 0.0
     foreach slow [dft_power $values] fast [dft_fft_power $values] {
@@ -84,13 +125,13 @@ test dft-4.1 {FFT gives the DFT's spectrum} -body {
     expr {$largest < 1e-15}
 } -result 1
 
-test dft-4.2 {SNDR adds every spur, DC left out} -body {
+test dft-6.2 {SNDR adds every spur, DC left out} -body {
     set single [dft_sndr [tones {{7 0.8 0} {11 0.8e-3 0}} 0.5] 7]
     set double [dft_sndr [tones {{7 0.8 0} {11 0.8e-3 0} {3 0.8e-3 0.2}}] 7]
     list [format %.3f $single] [format %.3f $double]
 } -result {60.000 56.990}
 
-test dft-4.3 {4096-point tone at the numerical floor, and a spur at -80 dBc} -body {
+test dft-6.3 {4096-point tone at the numerical floor, and a spur at -80 dBc} -body {
     set pure {}
     set spurred {}
     for {set n 0} {$n < 4096} {incr n} {
@@ -99,18 +140,24 @@ test dft-4.3 {4096-point tone at the numerical floor, and a spur at -80 dBc} -bo
         lappend spurred [expr {$tone + 0.8e-4 * cos(2 * acos(-1) * 1417 * $n / 4096.0)}]
     }
     list [expr {[dft_sndr $pure 893] > 250}] [format %.3f [dft_sndr $spurred 893]] \
-        [format %.3f [dft_sfdr $spurred 893]]
+        [format %.3f [dft_fft_sfdr $spurred 893]]
 } -result {1 80.000 80.000}
 
-test dft-4.4 {FFT refuses a count that is not a power of two} -body {
+test dft-6.7 {FFT SFDR equals the DFT's} -body {
+    set values [tones {{7 0.8 0.4} {11 0.8e-3 1.1} {3 1.6e-3 0.2}} 0.3]
+    list [format %.6f [dft_fft_sfdr $values 7]] [format %.6f [dft_sfdr $values 7]] \
+        [expr {[dft_fft_sfdr [tones {{7 0.8 0.4}}] 7] > 250}]
+} -result {53.979400 53.979400 1}
+
+test dft-6.4 {FFT refuses a count that is not a power of two} -body {
     dft_fft_power [lrange [tones {{7 0.8 0}}] 0 23]
 } -returnCodes error -result {an FFT needs a power of two of at least four values, not 24}
 
-test dft-4.5 {FFT refuses a value that is not a number} -body {
+test dft-6.5 {FFT refuses a value that is not a number} -body {
     dft_fft_power [lreplace [tones {{7 0.8 0}}] 3 3 nan0]
 } -returnCodes error -result {'nan0' is not a number}
 
-test dft-4.6 {SNDR fails without power in the fundamental} -body {
+test dft-6.6 {SNDR fails without power in the fundamental} -body {
     dft_sndr [tones {{5 0.8 0}}] 7
 } -returnCodes error -result {no power in the fundamental bin 7}
 

@@ -52,8 +52,9 @@ test model-1.1 {every error term off reads SFDR at the numerical floor} -body {
     foreach held $helds input $inputs {
         set largest [expr {max($largest, abs($held - $input))}]
     }
-    list [expr {$largest < 1e-12}] [expr {[dft_sfdr $helds [model_alias_bin 25 32]] > 250}]
-} -result {1 1}
+    set fundamental [model_fundamental [file join [scratch_path ideal] held_32.txt] 32 25]
+    list $fundamental [expr {$largest < 1e-12}] [expr {[dft_sfdr $helds $fundamental] > 250}]
+} -result {7 1 1}
 
 test model-1.2 {bootswitch third-order coefficient gives its HD3 within 0.1 dB} -body {
     set helds [run_model cubic [dict replace $ideal track_cubic 1e-3] 32 25]
@@ -84,8 +85,9 @@ test model-1.5 {held noise of 100 uV over 4096 samples} -body {
     }
     set rms [expr {sqrt($squares / 4096)}]
     set expected [expr {10 * log10(0.8 ** 2 / 2 / 1e-8)}]
-    list [near $rms 100e-6 5e-6] [near [dft_sndr $helds 893] $expected 0.3]
-} -result {1 1}
+    set fundamental [model_fundamental [file join [scratch_path noise] held_4096.txt] 4096 3203]
+    list $fundamental [near $rms 100e-6 5e-6] [near [dft_sndr $helds $fundamental] $expected 0.3]
+} -result {893 1 1}
 
 test model-1.6 {gain terms and droop at the reading} -body {
     set parameters [dict replace $ideal settled_fraction 0.999 droop_v_per_s -1e3]
@@ -164,8 +166,15 @@ test model-3.8 {log lines with a wrong count or a word fail} -body {
         [catch {model_lines "other 1 2 3\n" curve 3} three] $three
 } -result {1 {'curve 0.1 0.2' holds 2 numbers, 3 expected} 1 {'curve 0.1 0.2 nan' holds 'nan', which is not a finite number} 1 {no 'curve' line in the log}}
 
-test model-3.9 {alias bins} -body {
-    list [model_alias_bin 25 32] [model_alias_bin 3203 4096] [model_alias_bin 7 32]
-} -result {7 893 7}
+test model-3.9 {a held file one sample short fails} -body {
+    set path [scratch_path short_held.txt]
+    set channel [open $path w]
+    puts $channel "# capture edge_ns sampled_at_ns input_v held_v"
+    for {set n 0} {$n < 31} {incr n} {
+        puts $channel "$n [expr {370 + 80 * $n}] [expr {370.3 + 80 * $n}] 0.1 0.1"
+    }
+    close $channel
+    list [catch {model_fundamental $path 32 25} one] $one [catch {model_held $path 32} two] $two
+} -match glob -result {1 {*holds 31 samples, 32 expected} 1 {*holds 31 samples, 32 expected}}
 
 finish_tests
