@@ -244,14 +244,14 @@ proc model_plusargs {parameters} {
 }
 
 # One run of the model's testbench, returning the held values
-proc model_run {binary folder parameters points bin seed noise} {
+proc model_run {binary folder parameters points bin seed noise {mode 0}} {
     global model_decimation model_amplitude model_warmup
     file mkdir $folder
     set held [file join $folder held_${points}.txt]
     set arguments [concat [model_plusargs $parameters] \
                        +points=$points +bin=$bin +warmup=$model_warmup \
                        +decimation=$model_decimation +amplitude=$model_amplitude \
-                       +seed=$seed +held=$held]
+                       +seed=$seed +mode=$mode +held=$held]
     if {!$noise} {
         lappend arguments +noise_off
     }

@@ -25,6 +25,9 @@ module gushold_model_tb;
     int bin;
     int warmup;
     int decimation;
+    /* verilator lint_off UNUSEDSIGNAL */
+    int mode_select;
+    /* verilator lint_on UNUSEDSIGNAL */
     real amplitude;
     real aperture_ns;
     real droop_v_per_s;
@@ -74,6 +77,12 @@ module gushold_model_tb;
             $fatal(1, "gushold_model_tb: plusarg +droop_v_per_s is missing");
         if (!$value$plusargs("held=%s", held_path))
             $fatal(1, "gushold_model_tb: plusarg +held is missing");
+        // MODE stays at +mode for the whole run, 00 (input) by default
+        if (!$value$plusargs("mode=%d", mode_select))
+            mode_select = 0;
+        if (mode_select < 0 || mode_select > 3)
+            $fatal(1, "gushold_model_tb: mode %0d is not a MODE", mode_select);
+        mode = mode_select[1:0];
         if (decimation < 4)
             $fatal(1, "gushold_model_tb: decimation %0d leaves no reading at 55 ns", decimation);
         frequency = real'(bin) / real'(points) / (decimation * CLK_PERIOD_NS * 1e-9);

@@ -97,6 +97,13 @@ test model-1.6 {gain terms and droop at the reading} -body {
     near $ratio 0.999 1e-9
 } -result 1
 
+test model-1.7 {test modes hold +VREF, -VREF and zero whatever the input} -body {
+    lmap mode {1 2 3} {
+        set helds [model_run [model_binary] [scratch_path mode_$mode] $ideal 32 25 1 0 $mode]
+        list [format %.6f [tcl::mathfunc::min {*}$helds]] [format %.6f [tcl::mathfunc::max {*}$helds]]
+    }
+} -result {{0.800000 0.800000} {-0.800000 -0.800000} {0.000000 0.000000}}
+
 test model-2.1 {a missing parameter stops the model} -body {
     model_run [model_binary] [scratch_path missing] [dict remove $ideal beta] 32 25 1 0
 } -returnCodes error -match glob -result {the model run over 32 samples stopped*}
