@@ -135,29 +135,51 @@ proc model_polyfit {xs ys degree} {
     return $coefficients
 }
 
-# OTA input that holds the output at y, g(y) = sum of a_k y^k for k = 1 to 5, from the
-# open-loop gain A(v) at each output level: 1/A is fitted to degree 4 and integrated
-# from zero, since g' = 1/A.
+# Values of every 'name = number' line that ngspice's print writes, in order
+proc model_printed {text name} {
+    set values {}
+    foreach {line value} [regexp -all -inline -line "^$name = (\\S+)\$" $text] {
+        if {![string is double -strict $value] || !($value > -1e300 && $value < 1e300)} {
+            error "'$line' holds '$value', which is not a finite number"
+        }
+        lappend values $value
+    }
+    return $values
+}
+
+# OTA levels as {output input gain} rows from the ota_curve log
+proc model_ota_curve {text} {
+    set outputs [model_printed $text vod]
+    set inputs [model_printed $text vid]
+    set gains [model_printed $text gain]
+    if {[regexp -line {^the output did not reach.*$} $text line]} {
+        error "ota_curve: $line"
+    }
+    if {[llength $outputs] != [llength $inputs] || [llength $outputs] != [llength $gains]} {
+        error "ota_curve printed [llength $outputs] levels, [llength $inputs] inputs and [llength $gains] gains"
+    }
+    return [lmap output $outputs input $inputs gain $gains {list $output $input $gain}]
+}
+
+# OTA input that holds the output at y, g(y) = sum of a_k y^k for k = 1 to 5, fitted to
+# the DC input at each level. The constant (the offset) is left out. The open-loop gain
+# from .ac is not integrated in its place: over +-0.8 V it gives about 0.6 of the DC
+# transfer's third-order term, and the transient follows the DC transfer.
 proc model_ota_inverse {curve} {
     if {[llength $curve] < 7} {
-        error "the OTA gain curve has [llength $curve] levels, at least 7 are needed"
+        error "the OTA curve has [llength $curve] levels, at least 7 are needed"
     }
-    set levels {}
-    set inverse_gains {}
+    set outputs {}
+    set inputs {}
     foreach row $curve {
-        lassign $row vod vid gain
+        lassign $row output input gain
         if {$gain <= 1} {
-            error "the OTA gain at $vod V is $gain"
+            error "the OTA gain at $output V is $gain"
         }
-        lappend levels $vod
-        lappend inverse_gains [expr {1.0 / $gain}]
+        lappend outputs $output
+        lappend inputs $input
     }
-    set h [model_polyfit $levels $inverse_gains 4]
-    set result {}
-    for {set k 1} {$k <= 5} {incr k} {
-        lappend result [expr {[lindex $h $k-1] / $k}]
-    }
-    return $result
+    return [lrange [model_polyfit $outputs $inputs 5] 1 end]
 }
 
 # Bootswitch tracking from the fundamental and third harmonic of a differential sine. The

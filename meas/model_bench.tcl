@@ -59,19 +59,19 @@ proc run_bench {} {
     # OTA gain over the output swing
     set start [clock milliseconds]
     set log [model_simulate [file join $directory ota_curve] [file join $decks ota_curve.spice] $header $netlist]
-    set curve [model_lines $log curve 3]
+    set curve [model_ota_curve $log]
     set inverse [model_ota_inverse $curve]
     puts "ota_curve run: [elapsed $start] s"
     foreach row $curve {
         lassign $row vod vid gain
-        puts [format "ota_curve: %+.2f V out, %.1f dB open-loop gain" $vod [expr {20 * log10($gain)}]]
+        puts [format "ota_curve: %+.2f V out, %+9.3f uV in, %.2f dB open-loop gain" $vod [expr {$vid * 1e6}] [expr {20 * log10($gain)}]]
     }
     for {set k 1} {$k <= 5} {incr k} {
         dict set parameters ota_inverse_$k [lindex $inverse $k-1]
     }
-    parameter_line ota_inverse_1 [lindex $inverse 0] [format "ota_curve: 1/A0, A0 = %.1f dB at zero swing" [expr {-20 * log10([lindex $inverse 0])}]]
+    parameter_line ota_inverse_1 [lindex $inverse 0] [format "ota_curve: DC input over +-0.8 V out, degree 5, so A0 = %.2f dB" [expr {-20 * log10([lindex $inverse 0])}]]
     for {set k 2} {$k <= 5} {incr k} {
-        parameter_line ota_inverse_$k [lindex $inverse $k-1] "ota_curve: 1/A over +-0.8 V fitted to degree 4 and integrated"
+        parameter_line ota_inverse_$k [lindex $inverse $k-1] "ota_curve: DC input over +-0.8 V out, degree 5"
     }
 
     # Hold state: feedback factor, leakage and noise

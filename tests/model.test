@@ -117,26 +117,35 @@ test model-2.2 {the stop names the parameter} -body {
 } -result 1
 
 # Parameters from block figures
-test model-3.1 {OTA inverse from a gain curve 1/A = h0 + h2 v^2} -body {
-    set curve {}
-    foreach v {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8} {
-        lappend curve [list $v 0 [expr {1.0 / (2.5e-4 + 5e-5 * $v ** 2)}]]
+proc ota_log {levels} {
+    set text ""
+    foreach v $levels {
+        append text "vod = $v\nvid = [expr {2.5e-4 * $v + 1.5e-5 * $v ** 3 + 1e-5 * $v ** 5 + 1e-6}]\n"
+        append text "Doing analysis at TEMP = 27.000000\ngain = 4.0e+03\n"
     }
-    lmap value [model_ota_inverse $curve] {format %.4g [expr {$value + 0.0}]}
-} -match glob -result {0.00025 * 1.667e-05 * *}
+    return $text
+}
 
-test model-3.2 {OTA inverse: odd terms exact, even terms zero} -body {
-    set curve {}
-    foreach v {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8} {
-        lappend curve [list $v 0 [expr {1.0 / (2.5e-4 + 5e-5 * $v ** 2)}]]
-    }
+test model-3.1 {OTA inverse from the DC input at each level, offset left out} -body {
+    set curve [model_ota_curve [ota_log {-0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8}]]
     lassign [model_ota_inverse $curve] a1 a2 a3 a4 a5
-    list [near $a1 2.5e-4 1e-12] [near $a2 0 1e-12] [near $a3 [expr {5e-5 / 3}] 1e-12] [near $a4 0 1e-12]
-} -result {1 1 1 1}
+    list [llength $curve] [near $a1 2.5e-4 1e-12] [near $a2 0 1e-12] [near $a3 1.5e-5 1e-12] \
+        [near $a4 0 1e-12] [near $a5 1e-5 1e-12]
+} -result {9 1 1 1 1 1}
 
-test model-3.3 {too few gain levels fail} -body {
-    model_ota_inverse {{0 0 4000} {0.4 0 3900} {-0.4 0 3900}}
-} -returnCodes error -result {the OTA gain curve has 3 levels, at least 7 are needed}
+test model-3.2 {an OTA log with a level missing its gain, or a level not reached, fails} -body {
+    set short [string range [ota_log {-0.8 -0.4 0 0.4 0.8}] 0 end-16]
+    list [catch {model_ota_curve $short} one] $one \
+        [catch {model_ota_curve "[ota_log {0 0.4}]the output did not reach 0.8 V\n"} two] $two
+} -result {1 {ota_curve printed 5 levels, 5 inputs and 4 gains} 1 {ota_curve: the output did not reach 0.8 V}}
+
+test model-3.2b {a printed value that is not a number fails} -body {
+    model_printed "vod = 0.4\nvid = -nan\n" vid
+} -returnCodes error -result {'vid = -nan' holds '-nan', which is not a finite number}
+
+test model-3.3 {too few OTA levels fail} -body {
+    model_ota_inverse [model_ota_curve [ota_log {-0.4 0 0.4}]]
+} -returnCodes error -result {the OTA curve has 3 levels, at least 7 are needed}
 
 # Output a sin x + c a^3 (3 sin x - sin 3x)/4 of a source of amplitude a
 proc tracked_harmonics {amplitude cubic phase} {

@@ -1,4 +1,4 @@
-* model: OTA open-loop gain over the differential output swing, for the hold loop's static transfer
+* model: OTA input that holds each differential output level, and the open-loop gain there, for the hold loop's static transfer
 
 vvdd vdd 0 {vdd}
 vrefp vrefp_src 0 1.6
@@ -28,9 +28,10 @@ cloadn outn 0 1.9p
 
 .control
 set num_threads=1
+set numdgt=12
 option reltol=1e-4
 save outp outn inp inn
-* gain at 100 Hz, a decade below the open-loop pole
+* DC input that holds each output level, and the gain at 100 Hz, a decade below the open-loop pole
 foreach swing -0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8
   alterparam vodset = $swing
   reset
@@ -38,10 +39,10 @@ foreach swing -0.8 -0.6 -0.4 -0.2 0 0.2 0.4 0.6 0.8
   let vod = v(outp) - v(outn)
   let vid = v(inp) - v(inn)
   if abs(vod - $swing) < 1m
-    set reached = "$&vod $&vid"
+    print vod vid
     ac lin 1 100 100
     let gain = mag(v(outp) - v(outn))
-    echo "curve $reached $&gain"
+    print gain
   else
     echo "the output did not reach $swing V"
   end
