@@ -140,11 +140,14 @@ module gushold_model #(
         vout = 0.0;
     end
 
-    always @(negedge track) begin
-        automatic int unsigned this_hold = hold_count;
-        automatic real instant;
-        automatic real value;
+    // One hold at a time: the loop below ends within a step of the next track, long before
+    // that track ends, so static variables serve.
+    int unsigned this_hold;
+    realtime instant;
+    real value;
 
+    always @(negedge track) begin
+        this_hold = hold_count;
         #(aperture_ns * 1ns);
         instant = $realtime;
         value = mode_source(mode, vin);

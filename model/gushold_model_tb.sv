@@ -60,6 +60,7 @@ module gushold_model_tb;
 
     initial begin
         realtime edge_time;
+        realtime instant;
         real held;
         real later;
         real allowed;
@@ -100,11 +101,9 @@ module gushold_model_tb;
             @(negedge clk);
 
             // The input's value at the sampling instant goes on vin 1 ps ahead of it
+            instant = $realtime + (CLK_PERIOD_NS / 2 + aperture_ns) * 1000.0;
             fork
-                begin
-                    automatic realtime instant = $realtime + (CLK_PERIOD_NS / 2 + aperture_ns) * 1000.0;
-                    #((CLK_PERIOD_NS / 2 + aperture_ns) * 1ns - 1ps) vin = input_at(instant);
-                end
+                #((CLK_PERIOD_NS / 2 + aperture_ns) * 1ns - 1ps) vin = input_at(instant);
             join_none
             #(CLK_PERIOD_NS / 4 * 1ns);
             if (vout != 0.0) begin
