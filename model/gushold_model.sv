@@ -40,6 +40,7 @@ module gushold_model #(
     real noise_uv;              // held noise, rms, one Gaussian draw a sample
     int  seed;                  // seed of the noise draws
     bit  noise_off;             // +noise_off leaves the noise out
+    longint unsigned noise_state;
 
     function automatic real required_real(input string name);
         real value;
@@ -64,6 +65,7 @@ module gushold_model #(
         if (!$value$plusargs("seed=%d", seed))
             $fatal(1, "gushold_model: plusarg +seed is missing");
         noise_off = $test$plusargs("noise_off");
+        noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
 
         // The sampling instant is scheduled from the end of track, so it can't precede it
         if (aperture_ns < 0.0)
@@ -73,8 +75,6 @@ module gushold_model #(
     end
 
     // Noise draws: a 64-bit xorshift generator and the Box-Muller transform
-    longint unsigned noise_state;
-    bit noise_seeded;
 
     function automatic real uniform_draw();
         noise_state = noise_state ^ (noise_state << 13);
@@ -128,7 +128,6 @@ module gushold_model #(
     real held;
 
     initial begin
-        noise_seeded = 0;
         hold_count = 0;
         vout = 0.0;
         samples = 0;
@@ -152,13 +151,8 @@ module gushold_model #(
         instant = $realtime;
         value = mode_source(mode, vin);
         held = settled_fraction * hold_loop(value);
-        if (!noise_off) begin
-            if (!noise_seeded) begin
-                noise_state = 64'h9E3779B97F4A7C15 ^ longint'(seed);
-                noise_seeded = 1;
-            end
+        if (!noise_off)
             held += noise_uv * 1e-6 * gaussian_draw();
-        end
         samples++;
         sampled_at = instant;
 
