@@ -217,7 +217,7 @@ proc model_hold_state {ocm_mv leak_p leak_n kelvin beta cs ota_noise} {
     set total [expr {hypot($sampled, $ota_noise)}]
     return [dict create beta $beta cs $cs sampled_uv [expr {$sampled * 1e6}] \
                 ota_noise_uv [expr {$ota_noise * 1e6}] noise_uv [expr {$total * 1e6}] \
-                droop_v_per_s [expr {-($leak_p - $leak_n) / $cs}] \
+                droop_v_per_s [expr {($leak_n - $leak_p) / $cs}] \
                 leak_p $leak_p leak_n $leak_n]
 }
 

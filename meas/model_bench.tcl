@@ -36,7 +36,6 @@ proc elapsed {start} {
 
 proc run_bench {} {
     global transistor_options long_points long_bin short_points short_bin model_root
-    global model_decimation model_amplitude
     lassign [bench_environment] directory header netlist corner vdd vddl
     set decks [file join $model_root benches model]
     set parameters [dict create]
@@ -44,6 +43,7 @@ proc run_bench {} {
     if {[info exists ::env(SIGNOFF_SEED)] && [string is integer -strict $::env(SIGNOFF_SEED)]} {
         set seed $::env(SIGNOFF_SEED)
     }
+    puts "model noise seed: $seed"
 
     # Bootswitch tracking
     set start [clock milliseconds]
@@ -56,7 +56,7 @@ proc run_bench {} {
     parameter_line track_cubic [dict get $track cubic] [format "bootswitch_track: HD3 %.1f dBc (%.0f%% of it in quadrature, kept at its magnitude)" \
         [dict get $track hd3_dbc] [expr {100 * [dict get $track quadrature]}]]
 
-    # OTA gain over the output swing
+    # OTA transfer over the output swing
     set start [clock milliseconds]
     set log [model_simulate [file join $directory ota_curve] [file join $decks ota_curve.spice] $header $netlist]
     set curve [model_ota_curve $log]
@@ -142,12 +142,11 @@ proc run_bench {} {
         set text [read $channel]
         close $channel
         set transistor [dict create]
-        foreach {name required} {held_samples 1 sfdr_db 1 aperture_ns 1 edge_spread_ps 1 hd3_dbc 1 largest_spur_bin 1} {
-            if {[regexp -line "^$name = (\\S+)\$" $text -> value]} {
-                dict set transistor $name $value
-            } elseif {$required} {
+        foreach name {held_samples sfdr_db aperture_ns edge_spread_ps hd3_dbc largest_spur_bin} {
+            if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
                 error "meas/hold.tcl printed no $name for the transistor run (log in $post)"
             }
+            dict set transistor $name $value
         }
         puts "transistor hold run ($transistor_options): [elapsed $start] s"
         if {[dict get $transistor held_samples] != $short_points} {

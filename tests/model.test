@@ -193,4 +193,10 @@ test model-3.9 {a held file one sample short fails} -body {
     list [catch {model_fundamental $path 32 25} one] $one [catch {model_held $path 32} two] $two
 } -match glob -result {1 {*holds 31 samples, 32 expected} 1 {*holds 31 samples, 32 expected}}
 
+# The bench itself
+test model-4.1 {the bench fails outside signoff} -body {
+    set result [run_post model_bench]
+    list [dict get $result status] [dict get $result stderr]
+} -result {1 {model: SIGNOFF_DIR is not set: the model bench runs under signoff}}
+
 finish_tests
