@@ -92,3 +92,8 @@ test: tcltest signoff
 
 clean:
 	rm -rf build
+
+# sequencer through the stock OpenROAD flow: route and slack figures, work in build/flow
+.PHONY: flow
+flow:
+	tclsh flow/run.tcl

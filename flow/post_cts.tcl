@@ -1,0 +1,10 @@
+# Timing repair on the built tree
+
+# The SDC is read again so that the port delays move to the tree's mean arrival
+set ::clock_tree_built 1
+source $::env(SEQUENCER_SDC)
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose
