@@ -9,26 +9,6 @@ source [file join [file dirname [info script]] run_figures.tcl]
 
 set columns {sfdr_db edge_spread_ps largest_spur_bin hd2_dbc hd3_dbc aperture_ns}
 
-# Worst output common mode against VCM over the readings, from the post's capture lines
-proc worst_common_mode {folder} {
-    set path [file join $folder post.log]
-    if {![file exists $path]} {
-        return ""
-    }
-    set worst ""
-    set channel [open $path]
-    foreach line [split [read $channel] "\n"] {
-        if {[regexp {common mode ([-0-9.]+) V, vcm ([-0-9.]+) V} $line -> common vcm]} {
-            set offset [expr {($common - $vcm) * 1e3}]
-            if {$worst eq "" || abs($offset) > abs($worst)} {
-                set worst $offset
-            }
-        }
-    }
-    close $channel
-    return $worst
-}
-
 proc sample_number {name} {
     if {[regexp {_sample_(\d+)$} $name -> number]} {
         return $number
@@ -64,7 +44,7 @@ foreach root $argv {
                 incr missing
             }
         }
-        set worst [worst_common_mode $folder]
+        set worst [run_worst_common_mode $folder]
         puts "     - [expr {$worst eq "" ? "no value" : [format %.1f $worst]}]"
         incr rows
     }

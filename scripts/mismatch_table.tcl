@@ -35,20 +35,7 @@ foreach heading {run held_samples sfdr_db aperture_ns "common mode - VCM, worst 
 set missing 0
 foreach name $folders {
     set figures [run_figures [file join $root $name]]
-    set path [file join $root $name post.log]
-    set worst ""
-    if {[file exists $path]} {
-        set channel [open $path]
-        foreach line [split [read $channel] "\n"] {
-            if {[regexp {common mode ([-0-9.]+) V, vcm ([-0-9.]+) V} $line -> common vcm]} {
-                set offset [expr {($common - $vcm) * 1e3}]
-                if {$worst eq "" || abs($offset) > abs($worst)} {
-                    set worst $offset
-                }
-            }
-        }
-        close $channel
-    }
+    set worst [run_worst_common_mode [file join $root $name]]
     puts "   * - $name"
     foreach figure {held_samples sfdr_db aperture_ns} {
         if {[dict exists $figures $figure]} {
