@@ -49,12 +49,14 @@ layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py doc $(LAYOUTS)
 
 # The committed plots, renewed from the runs that the datasheet names: the converged hold run at tt
-# (make converged) and the settle run at tt (signoff sim signoff/gushold.toml settle --corner tt)
+# (make converged), and the settle and model runs at tt of a whole sign-off (make test)
 PLOT_HOLD_RUN ?= build/converged/spec/hold/tt
-PLOT_SETTLE_RUN ?= build/signoff/gushold.sim.settle/spec/settle/tt
+PLOT_SETTLE_RUN ?= build/signoff/gushold/spec/settle/tt
+PLOT_MODEL_RUN ?= build/signoff/gushold/spec/model/tt
 plots: layout-png
 	tclsh meas/plot_hold.tcl $(PLOT_HOLD_RUN)/held.txt doc/hold.png
 	tclsh meas/plot_settle.tcl $(PLOT_SETTLE_RUN)/capture.raw 3.3 1.2 doc/settle.png
+	tclsh meas/plot_spectrum.tcl $(PLOT_MODEL_RUN)/model/held_4096.txt doc/model_spectrum.png
 
 # crossed corners, outside CI: every block bench of crossed/crossed.toml at every crossing
 CROSSED_BENCHES := phase_gen bootswitch_ron ota_gain cmfb_tran bias_start selftest

@@ -161,4 +161,38 @@ test dft-6.6 {SNDR fails without power in the fundamental} -body {
     dft_sndr [tones {{5 0.8 0}}] 7
 } -returnCodes error -result {no power in the fundamental bin 7}
 
+# Spectrum plot of a model run's held samples
+proc held_file {name values} {
+    set path [scratch_path $name]
+    set channel [open $path w]
+    puts $channel "# capture edge_ns sampled_at_ns input_v held_v"
+    set index 0
+    foreach value $values {
+        puts $channel "$index [expr {$index * 80.0}] [expr {$index * 80.0 + 0.3}] $value $value"
+        incr index
+    }
+    close $channel
+    return $path
+}
+
+test plot-spectrum-1.1 {PNG of a 64-sample tone} -body {
+    set values {}
+    for {set n 0} {$n < 64} {incr n} {
+        lappend values [expr {0.8 * sin(2 * acos(-1) * 13 * $n / 64)}]
+    }
+    set png [scratch_path spectrum.png]
+    set result [run_post plot_spectrum [held_file tone.txt $values] $png]
+    set channel [open $png rb]
+    binary scan [read $channel 24] a8x8IuIu magic width height
+    close $channel
+    list [dict get $result status] [expr {$magic eq "\x89PNG\r\n\x1a\n"}] $width $height
+} -result {0 1 640 360}
+
+test plot-spectrum-1.2 {garbled and short records fail} -body {
+    set garbled [held_file garbled.txt [concat [lrepeat 40 0.1] garbled]]
+    set short [held_file short.txt [lrepeat 16 0.1]]
+    list [dict get [run_post plot_spectrum $garbled [scratch_path g.png]] stderr] \
+        [dict get [run_post plot_spectrum $short [scratch_path s.png]] stderr]
+} -match glob -result {{plot_spectrum: *garbled.txt: garbled line '40 3200.0 3200.3 garbled garbled'} {plot_spectrum: *short.txt: 16 held samples, fewer than 32}}
+
 finish_tests

@@ -244,16 +244,22 @@ The project needs `signoff`, the sign-off command of this design environment, wh
 of the specification from the project's benches. Only a run that ends SIGNOFF PASS is signed off. A run
 that ends SIGNOFF OPEN has met every row that is not on `signoff/pending`.
 
-Tools: xschem, ngspice, Magic, Netgen, KLayout, tclsh with tcllib, gnuplot and signoff, with the
-IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine `.ci/run` installs the Debian packages and calls `make test`.
+Tools: xschem, ngspice (with its d_cosim code model and Icarus shim), Magic, Netgen, KLayout,
+Verilator, Icarus Verilog, Yosys, the stock OpenROAD flow under `$FLOW_HOME`, tclsh with tcllib,
+gnuplot and signoff, with the IHP SG13G2 kit under `$PDK_ROOT`. On a fresh machine `.ci/run`
+installs the Debian packages and calls `make test`.
 
 | command | what it does |
 |---|---|
-| `make` | netlists the leaves, runs the hold bench at tt, prints the held samples and SFDR, and writes `doc/hold.png` |
+| `make` | netlists the leaves, runs the hold bench at tt, prints the held samples and SFDR, and writes its plot to `build/hold.png` |
 | `make test` | the Tcl measurement tests, then `signoff run` on every configuration in `signoff/`, side by side |
 | `make layout` | runs the Magic Tcl script of each drawn block into `build/layout/CELL.gds` |
-| `make layout-png` | renders the layout pictures in `doc/` with KLayout's Python module (`$PYTHON_EXE`) |
+| `make model` | builds the real-number model and its testbench in Verilator |
+| `make sequencer` | the sequencer's gate netlist (Yosys), its Verilator testbench and its Icarus reset test |
+| `make flow` | the sequencer through the stock OpenROAD flow, with its route and slack figures |
+| `make converged` | the converged hold runs, outside CI, and their table (`doc/converged_sfdr.rst`) |
 | `make crossed` | the block benches at the crossed corners of `crossed/crossed.toml`, outside CI (`doc/crossed_corners.rst`) |
-| `make mismatch` | the hold bench with 10 fixed mismatch seeds at tt and ff_m40, outside CI, and its table |
+| `make mismatch` | the hold bench with 10 fixed mismatch seeds at tt and ff_m40 at the CI setting, outside CI, and its table |
+| `make plots` | renews the committed plots in `doc/` from the runs that the datasheet names |
 
 While designing, `signoff sim signoff/gushold.toml BENCH --corner tt` runs one bench at one corner.
