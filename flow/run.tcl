@@ -53,7 +53,12 @@ if {[info exists env(SIGNOFF_DIR)] && $env(SIGNOFF_DIR) ne ""} {
 file delete -force $work
 file mkdir $work
 
-# Stock flow
+# Stock flow. Under `make test` the flags and job server of the calling make reach this one
+# through the environment, and the stock flow's Makefile is not safe with parallel jobs, so
+# they are dropped.
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL MAKEOVERRIDES} {
+    unset -nocomplain env($name)
+}
 run_logged "stock flow" $flow_limit [file join $work flow.log] \
     /usr/bin/time -f "cpu %U s user %S s system, %e s elapsed" -o [file join $work time.txt] \
     make -C $flow_home DESIGN_CONFIG=[file join $flow_dir config.mk] WORK_HOME=$work \

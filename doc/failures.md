@@ -337,3 +337,18 @@ With the sequencer in d_cosim the second transient stopped with "This VVP simula
 and can not be reused", and the Icarus instance saw no ports. The cosim bench runs one transient,
 with OUT and SUM preset at 1.2 V and the CMFB sense node at 0.9 V (VCMREF at tt), and only the test
 captures after the 20 warm-up captures are measured.
+
+## Stock flow stopped under make test
+Run by hand or by `signoff sim`, the flow bench routed the sequencer in about 90 s, but in the
+clean-clone run of commit c9022d2 the stock flow stopped at once with "No rule to make target
+.../2_1_floorplan.sdc", and the five flow rows had no value. `make test` runs the configurations with
+`make -j`, and its MAKEFLAGS, with the job server, reached the stock flow's make through the
+environment, which then ran its steps in parallel. `make -j 4 flow` shows the same stop. The flow
+script now drops MAKEFLAGS, MFLAGS, MAKELEVEL and MAKEOVERRIDES before it calls the flow, and
+`make -j 4 flow` routes as before (0 violations, the same slack).
+
+## Settled READY figure read as a missing unit
+In the same run the row cosim_ready_hold read 0.0012 mV against its 0.5 mV limit, and signoff took a
+figure that far below its limit for one printed without its unit's prefix. The figure is in mV as
+printed (the output moves by about 1 uV while READY is high), so the cosim bench lists it under
+`as_printed`.
