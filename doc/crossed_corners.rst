@@ -486,7 +486,9 @@ largest distance of the output common mode from VCM over the whole run.
 
 Every seed holds all 32 samples. SFDR stays between 83.5 and 94.1 dB (row 66 dB, stretch 72 dB). At
 tt the seeds spread it over about 4 dB, as much as the nominal run moved with the last phase_gen
-change, because at this level the 32-point spectrum shows no harmonic structure. The fitted aperture
+change, because at this level the 32-point spectrum shows no harmonic structure. These runs use the
+CI setting, whose SFDR is the simulator's floor. Converged runs with 10 fixed seeds at tt read
+104.8 to 105.7 dB (``doc/converged_sfdr.rst``). The fitted aperture
 moves by less than 10 ps with mismatch (0.313 to 0.320 ns at tt, 0.243 to 0.247 ns at ff_m40), so
 its spread comes from the corners, not from mismatch. The output common mode stays within 9 mV of
 VCM (row 20 mV), about 4 mV higher at ff_m40 than at tt, which is the settled CMFB error of the

@@ -207,5 +207,28 @@ the run when fewer than 50 windows opened.
 The bench ``sequencer`` in ``signoff/gushold.toml`` runs ``scripts/sequencer_bench.tcl``, which
 builds all three in its run folder and prints two figures: ``bench_failures``, the sum over the RTL
 and gate runs, and ``reset_unknowns``. It runs once, because the logic is timed at its own corners
-by the flow. It read ``bench_failures = 0`` and ``reset_unknowns = 0``. The test
-sequence with the sequencer driving the transistors through d_cosim has not been run yet.
+by the flow. It read ``bench_failures = 0`` and ``reset_unknowns = 0``.
+
+On the transistors
+------------------
+
+``spice/gushold.spice`` is the whole IP: the gate netlist, compiled by Icarus with the kit's cell
+models into ``build/sequencer/sequencer_cosim.vvp`` (``cosim/sequencer_cosim.v`` gives it the one
+input vector and one output vector that d_cosim takes), joined to sample_hold through ngspice's
+d_cosim. Its inputs are read at VDDL/2, and its outputs leave through kit buffers at VDDL, so
+phase_gen sees the edges of a real cell. The kit's cell models carry no delays, so the d_cosim delay
+of 0.2 ns stands for the CLK to Q delay of sg13g2_dfrbpq_1 in the kit's typical Liberty. That keeps
+WIN and MODE arriving after CLK, as a flip-flop's would.
+
+The cosim bench (``benches/cosim.spice`` with ``meas/cosim.tcl``, at tt) releases reset, runs the
+20 warm-up captures and one test sequence at N = 4 on the transistors, 3.19 us in all. The post
+counts the warm-up captures before the first one that CAPTURE marks, checks CAPTURE at every CLK
+rising edge, READY's rise 60 ns after each test capture and its fall where the next track starts,
+that MODE moves only with WIN's rising edge and steps through 01, 10, 11 and 01, and that the output
+holds while READY is high. It reads the test-mode gain error and shorted input as the selftest
+bench does. The netlist in d_cosim can run only once, so the bench has no first transient for its
+preset and starts from the typical operating point, and the common mode is checked from the first
+test capture on. In the clean-clone CI run of commit 6e4c3d3 it read 20 warm-up captures, 4 test
+captures in MODE 01, 10, 11 and 01, no rule broken, a gain error of -0.142%, a shorted-input readback
+of -0.003 mV, and an output that moved by 1.2 uV while READY was high. The +VREF capture held for 16N
+clocks moved by 0.1 uV between its reading at 50 ns and the end of its hold.

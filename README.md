@@ -9,14 +9,21 @@ samples +VREF, -VREF or a shorted input through the same switches, so a tester c
 offset without a precision analog source.
 
 The sampling network is bottom-plate flip-around: the capacitor that samples the input is the one that
-closes the hold loop, so the held gain does not depend on capacitor matching.
+closes the hold loop, so the held gain does not depend on capacitor matching. A sequencer on
+sg13g2_stdcell opens the sampling window, steps the test mode and marks the captured edge and the
+settled output, and a real-number model in SystemVerilog, fitted to block runs at each corner,
+stands in for the transistors in long records. `doc/datasheet.rst` is the datasheet.
 
 ```
-            CLK  WIN  MODE[1:0]                        (1.2 V)
-             |    |    |
-        +----v----v----v-----+
-        |  phase_gen         |  TRK gate, level shifters, non-overlap, drivers (3.3 V)
-        +--+----+----+----+--+
+             CLK  RST_N  TEST  N[9:0]                              (1.2 V)
+              |     |     |     |
+        +-----v-----v-----v-----v-----+
+        |  sequencer, sg13g2_stdcell  |--> CAPTURE, READY, N_CLAMPED
+        +-------+------------+--------+
+             WIN|        MODE|
+        +-------v------------v--------+
+        |  phase_gen, clocked by CLK  |  TRK gate, level shifters, non-overlap, drivers (3.3 V)
+        +--+----+----+----+-----------+
       phi1e|phi1|phi2|sel
    INP -> bootswitch -> BPP --+-- cap_array (2 pF a side) --+-- SUMP --> ota -+-> OUTP
    INN -> bootswitch -> BPN --+   sample_switches           +-- SUMN -->     -+-> OUTN
@@ -28,22 +35,21 @@ closes the hold loop, so the held gain does not depend on capacitor matching.
 
 ## Results
 
-The drawn bootswitch, capacitor array, OTA and CMFB are simulated from their extracted layouts
-(capacitance only, parallel fingers merged); phase_gen, sample_switches and bias are schematics with
-estimated wire loads. The corners are tt (3.3 V, 27 C), ss_125 and ss_m40 (2.97 V) and ff_m40
-(3.63 V), with VDDL at 1.08 to 1.32 V, and the worst corner is given. The noise figures are estimates
-from .noise, as the specification defines them.
+The table is the clean-clone run of `.ci/run` at commit 6e4c3d3 (`make test`, empty HOME, 29
+minutes on 8 cores), in which the gushold configuration ended SIGNOFF OPEN with only the stress row
+open, every block configuration SIGNOFF PASS, and all four planted faults were caught. The drawn
+bootswitch, capacitor array, OTA and CMFB are simulated from their extracted layouts (capacitance
+only, parallel fingers merged); phase_gen, sample_switches and bias are schematics with estimated
+wire loads. The corners are tt (3.3 V, 27 C), ss_125 and ss_m40 (2.97 V) and ff_m40 (3.63 V), with
+VDDL at 1.08 to 1.32 V, and the worst corner is given. The noise figures are estimates from .noise,
+as the specification defines them. The column "schematic" is the whole run of commit 7399b3b, the
+first build, with every block a schematic. `doc/datasheet.rst` gives every row at every corner.
 
-The column "schematic" is the whole run of commit 7399b3b, the first build, with every block a
-schematic. The column "extracted" is the clean-clone run of `.ci/run` (`make test`, empty HOME) at
-commit 8191fec, in which the gushold configuration ended SIGNOFF OPEN, every block configuration
-SIGNOFF PASS, and the planted faults were caught. Its figures equal those of the earlier clean-clone
-run of 24528b0: the commits between them changed benches' lengths and split, not the circuit.
-
-| row | limit | schematic (7399b3b) | extracted (8191fec) | worst corner |
+| row | limit | schematic (7399b3b) | extracted (6e4c3d3) | worst corner |
 |---|---|---|---|---|
 | held samples (function_tt, function) | 32 of 32 | 32 | 32 | every corner |
-| SFDR, bin 25 of 32, 1.6 Vpp, N = 4 | >= 66 dB (stretch 72) | 84.5 dB | 86.6 dB | ss_m40 |
+| SFDR, bin 25 of 32, 1.6 Vpp, N = 4, CI setting (a floor set by the simulator) | >= 66 dB (stretch 72) | 84.5 dB | 86.6 dB, edge spread 2.7 ps | ss_m40 |
+| SFDR, converged (`make converged`, outside CI) | | | 96.5 dB, edge spread 0.25 ps | ss_125 |
 | aperture (the project's row) | within 0.5 ns | 0.84 to 1.69 ns (no row then) | 0.24 to 0.38 ns | ss_125 |
 | settling 50 ns after the hold edge | within 0.5 mV | 0.012 mV | -0.0126 mV | ss_125 |
 | droop over 10 us at 125 C | within 0.5 mV | -0.009 mV | 0.0095 mV | ff_m40 |
@@ -54,12 +60,18 @@ run of 24528b0: the commits between them changed benches' lengths and split, not
 | test-mode gain error | within 0.5% | -0.161% | -0.237% | ss_125 |
 | test-mode gain error, 30 mismatch seeds at tt | within 0.5% | -0.155% | -0.145% | tt |
 | shorted-input readback | within 10 mV | -0.09 mV | -0.49 mV | ss_125 |
-| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | -5.33 mV | tt |
+| shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | -5.32 mV | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.57 mW | tt |
-| start-up from 0 V, VDDL at either end | <= 2000 ns | 1700 ns (with the rail starts) | 90.1 ns | ss_125, VDDL 1.08 V |
+| start-up from 0 V, VDDL at either end | <= 2000 ns | 1700 ns (with the rail starts) | 90.1 ns | ss_125 |
 | start-up from either CMFB rail (the project's startup_rail row) | <= 2000 ns | in the row above | 820.1 ns | ff_m40, from VDD |
 | device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.804 V (125 C), -0.725 V (-40 C), unmet | ff_m40 |
-| model agreement, model SNDR, sequencer and flow rows | | not built | not built | |
+| model SFDR minus transistor SFDR, 32 samples (model_agreement) | within 3 dB | not built | 0.048 dB | tt |
+| model SNDR, 4096 samples (stretch) | >= 66 dB | not built | 70.6 dB | ss_125 |
+| sequencer bench failures, reset test unknowns | 0, 0 | not built | 0, 0 | tt |
+| sequencer flow: route violations | 0 | not built | 0 | |
+| sequencer flow: setup and hold slack, slow corner | >= 0 ns | not built | 7.20 and 0.27 ns | |
+| sequencer flow: setup and hold slack, fast corner | >= 0 ns | not built | 7.59 and 0.13 ns | |
+| sequencer on the transistors (the project's cosim rows) | 20 warm-up and 4 test captures, no rule broken | not built | 20, 4, 0 | tt |
 
 Moves of more than a tenth of a row's margin against the first build, and what was found for them:
 
@@ -72,25 +84,51 @@ Moves of more than a tenth of a row's margin against the first build, and what w
 - test-mode gain error at ss_125, -0.161% to -0.237%: not traced. The phase_gen repairs, which moved
   the phase edges, and the bootswitch's slower turn-on are candidates. The other corners read
   -0.126% (ss_m40), -0.141% (tt) and -0.149% (ff_m40).
-- SFDR: 86.6 to 88.1 dB over the corners. At this level the 32-point spectrum shows no harmonic
-  structure, and the 10-seed mismatch run at tt spreads it over 83.5 to 88.4 dB
-  (`doc/crossed_corners.rst`), so moves of a few dB are not traced to a block.
+
+### SFDR
+
+The SFDR row is judged on the CI hold run, whose figure is a floor set by the simulator: at the
+default reltol the phi1e edge moves by 1.2 to 3.3 ps from capture to capture in that run, which holds
+the 32-point SFDR at 86.6 to 88.1 dB with no harmonic structure. The IP's SFDR is that of the
+converged runs (gear, reltol 1e-4, trtol 1, edge spread below 0.3 ps): 105.7 dB at tt, 96.5 dB at
+ss_125, 100.8 dB at ss_m40 and 110.0 dB at ff_m40, 104.8 to 105.7 dB over 10 mismatch seeds at tt,
+and 93.8 to 110.3 dB with the input common mode at 1.1 or 1.3 V at the slow and fast corners, so the
+input common-mode range of 1.1 to 1.3 V holds. A tt run at a ten times tighter reltol reads 0.14 dB
+lower. HD3 is -99.8 dBc at the worst corner and HD2 -117 dBc or lower. At tt and the slow corners the
+largest spur is bin 6, not a harmonic, probably the start of the run, so those figures are a lower
+bound. Every run is in `doc/converged_sfdr.rst`.
+
+### Model, sequencer and datasheet
+
+The real-number model (`model/gushold_model.sv`) takes its parameters at every corner from four
+block runs inside the model bench (bootswitch tracking, the OTA's static transfer with the bias,
+the hold state's feedback factor, leakage and noise, and a short hold run for the aperture), runs in
+Verilator over 4096 and 32 coherent samples, and at tt agrees with a converged transistor hold run
+within 0.05 dB (105.76 against 105.71 dB, HD3 at -105.8 and -105.9 dBc). The sequencer
+(`rtl/sequencer.sv`, `doc/sequencer.rst`) is checked by a Verilator testbench around the model on the
+RTL and in Icarus on the gate netlist, by an Icarus reset test from unknown registers, by the stock
+OpenROAD flow at 50 MHz with a 5% derate, and by one co-simulation on the transistors through
+ngspice's d_cosim at tt (reset, 20 warm-up captures and the test sequence at N = 4). The datasheet
+(`doc/datasheet.rst`) gives every row at every corner, the converged SFDR, the model, the sequencer
+and the areas: 33112.8 um2 for the drawn analog core and 8578.5 um2 for the sequencer's core, 41691.3
+um2 in all, with phase_gen, sample_switches and bias not drawn.
 
 Each drawn block also has its own configuration with one row on that block alone, all ending
 SIGNOFF PASS in the same run: the bootswitch's tracking HD3 (-124.6 dBc worst, ss_125), the array's
 summing-node parasitic (27.7 fF, every corner), the OTA's DC gain at +-0.4 V of swing (71.2 dB
 worst, ss_125) and the CMFB's settled output common-mode error (+4.75 mV worst, ff_m40). Their
-DRC (the kit's KLayout deck) and LVS are clean, and the planted layout fault (a missing TopVia2 in
-the array) is caught by LVS. The planted circuit fault, a half-width N-side summing-node reset switch
-(`tests/faults/sum_reset_half_width.patch`), moves the shorted-input readback to 7.1 to 15.7 mV over
-the corners, two of them outside the 10 mV row, and is caught in the same run.
+DRC (the kit's KLayout deck) and LVS are clean. The four planted faults are caught in the same run:
+a missing TopVia2 in the array (its LVS), a half-width N-side summing-node reset switch
+(test_short, 7.1 to 15.7 mV over the corners), the VBNC bias diode three
+times too wide (test_gain_error, -0.57 to -0.89% over the corners, which also moves the model's SFDR
+at ss_125 from 95.6 to 83.4 dB) and an off-by-one in the sequencer's hold counter
+(sequencer_bench, 480 failures).
 
 The fitted aperture delay is 0.24 ns (ff_m40), 0.32 ns (tt), 0.37 ns (ss_m40) and 0.38 ns (ss_125),
-a spread of 0.14 ns over the corners, and it moves by less than 10 ps over 10 mismatch seeds at tt
-and at ff_m40. The crossed corners of every block and the mismatch run are in
-`doc/crossed_corners.rst`: no block failed at any crossing. Rows that are not met, and every part of
-the specification that is not built yet (the model, the sequencer and its flow, the datasheet and
-the remaining planted faults), are listed in `signoff/pending`.
+a spread of 0.13 ns over the corners, and it moves by at most 7 ps over 10 mismatch seeds at tt. The
+crossed corners of every block and the mismatch run at the CI setting are in
+`doc/crossed_corners.rst`: no block failed at any crossing. Rows that are not met are listed in
+`signoff/pending`.
 
 The stress row stays unmet after three recorded attempts (`out_of_reach` in `signoff/gushold.toml`,
 `doc/failures.md`). The floating stack nodes of phase_gen are driven now, and the power-up record
@@ -99,24 +137,15 @@ the rails, and every rail-to-rail edge kicks its own node past a rail through th
 capacitance. A margin of zero against a rating equal to the 3.63 V supply maximum is not in reach
 for this circuit.
 
-The clean-clone CI run of 8191fec took 39.1 minutes on 8 cores (280 CPU-minutes of benches), against
-61 minutes (365) for 24528b0. signoff starts the benches in the order of the rows, so in the run of
-24528b0 the start-up runs, three starts of about 6 minutes in one deck, began late and ran on alone. The two starts from a
-CMFB rail are now the project's own bench and row (startup_rail), one start a run at the four
-corners and the nominal VDDL: in the run of 24528b0, which had them at both VDDL ends, no start moved
-by more than 0.1 ns with VDDL. Each start runs to 2.2 us in place of 2.5 us, which still holds the
-readings that a start within the 2000 ns limit needs. The planted circuit fault is now read by the
-selftest bench, about a minute, where the earlier one needed a hold run of 8.6 minutes after the whole
-run (`doc/failures.md`). A larger step limit does not make the transients cheaper: with 1 ns in place
-of 0.3 ns the first starts at ff_m40 took 5.8 and 4.9 minutes against 5.9 and 5.2, because the clock
-edges set the step. Per bench in the run of 8191fec: droop 4 runs of 15 minutes, stress 2 of 15,
-hold 4 of 9, start-up and startup_rail 8 of 6 each, settle and phase_gen 4 of 4.3, selftest 34 of
-0.8.
+The clean-clone CI run of 6e4c3d3 took 29 minutes on 8 cores. The gushold configuration's rows took
+1642 s, its three planted faults 50 s, and the block configurations run beside it. The longest
+single run is the model bench at tt, whose converged transistor hold run took 15 minutes. droop and
+stress took about 15 minutes a run in the run of 8191fec, and were not timed in this one.
 
 ![Held samples and their spectrum at tt](doc/hold.png)
 
-The plot shows the 32 held samples of the hold bench at tt against the fitted input, and their
-32-point spectrum (`meas/plot_hold.tcl` on the `held.txt` of `make hold`, first build, commit 7399b3b).
+The plot shows the 32 held samples of the converged hold run at tt against the fitted input, and
+their 32-point spectrum (`make plots`, from the run folder of `make converged`, commit 2b9f459).
 
 ### Droop margin
 
@@ -182,8 +211,10 @@ capture, although CMC also carries the OTA's large CMFB sinks.
 | amplifier | `xschem/ota.sch` | fully differential PMOS-input folded cascode | `layout/ota.tcl`, 5337.5 um2 |
 | common-mode feedback | `xschem/cmfb.sch` | switched-capacitor CMFB, C1 = C2 = 250 fF | `layout/cmfb.tcl`, 1164.9 um2 |
 | bias | `xschem/bias.sch` | mirrored cascode biases from IBIAS, VCM from an rppd divider across VREF | schematic |
+| sequencer | `rtl/sequencer.sv` | window, MODE, CAPTURE and READY logic on sg13g2_stdcell at VDDL (`doc/sequencer.rst`) | stock OpenROAD flow, `flow/` |
 
-`spice/sample_hold.spice` connects the leaves. The sequencer (`doc/sequencer.rst`) is not built yet.
+`spice/sample_hold.spice` connects the leaves, and `spice/gushold.spice` joins the sequencer's gate
+netlist to it through ngspice's d_cosim.
 The areas are `CELL.area_um2` of each block's own configuration (`signoff/CELL.toml`); the drawn core
 adds up to 33112.8 um2 (two bootswitches, the array, the OTA and the CMFB).
 
@@ -237,6 +268,9 @@ unmerged extraction.
 | WIN | in | 1.2 V | high for the CLK period that ends on the captured edge |
 | MODE[1:0] | in | 1.2 V | 00 input, 01 +VREF, 10 -VREF, 11 shorted input |
 | VDD, VDDL, VSS | supply | 3.3 V, 1.2 V, 0 V | analog supply, logic supply, ground |
+
+gushold adds the sequencer, with RST_N, TEST and N[9:0] in place of WIN and MODE, and CAPTURE, READY
+and N_CLAMPED out; `doc/datasheet.rst` has its pins.
 
 ## Building and testing
 
