@@ -480,6 +480,47 @@ margin is the distance from the worst value to the nearest limit. The table is w
      - 0.7253
      - 0.2253 ns
 
+The schematic column below is the whole run of commit 7399b3b, the first build, with every block a
+schematic and the bench strobe in place of the sequencer; only its worst corner was kept. The noise
+row is also estimated on the schematic netlists in every run (noise_schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - schematic, 7399b3b, worst
+     - extracted, 6e4c3d3, worst
+   * - SFDR (CI setting)
+     - 84.5 dB
+     - 86.6 dB
+   * - settling
+     - 0.012 mV
+     - -0.0126 mV
+   * - droop
+     - -0.009 mV
+     - 0.0095 mV
+   * - OTA phase margin
+     - 81.1 deg
+     - 80.5 deg
+   * - CMFB phase margin
+     - 88.2 deg
+     - 87.9 deg
+   * - noise
+     - 180.0 uV
+     - 175.0 uV (schematic netlists: 183.3 uV)
+   * - test-mode gain error
+     - -0.161%
+     - -0.237%
+   * - shorted-input readback
+     - -0.09 mV
+     - -0.49 mV
+   * - power
+     - 2.33 mW
+     - 2.57 mW
+   * - start-up
+     - 1700 ns, with the rail starts
+     - 90.1 ns from 0 V, 820.1 ns from a rail
+
 The rows on one corner are judged at tt by the configuration's reason: power, the model's agreement,
 and the logic, which is timed at its own corners by the flow. The sequencer rows, the flow rows and
 the cosim rows are the logic's. The SFDR row's figure is the CI run's floor, below the converged

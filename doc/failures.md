@@ -352,3 +352,36 @@ In the same run the row cosim_ready_hold read 0.0012 mV against its 0.5 mV limit
 figure that far below its limit for one printed without its unit's prefix. The figure is in mV as
 printed (the output moves by about 1 uV while READY is high), so the cosim bench lists it under
 `as_printed`.
+
+## Model missed the transistors by 4 dB
+The first model took the OTA's nonlinearity from its small-signal .ac gain at each output level,
+integrated over the swing, and read `sfdr_delta_db` = 4.016 dB at tt, outside the 3 dB row. At the same
+operating points the DC input that holds each output level is about 1.65 times as nonlinear as the
+integrated .ac gain says, and the hold loop's transient follows the DC transfer. The ota_curve block
+run now prints the DC input at each level, and a degree-5 fit of it is the model's OTA transfer. The
+delta went to 0.003 dB (0.048 dB against the converged transistor run in CI).
+
+## Sequencer flow stopped at the power grid
+With a 90 by 90 um die the stock flow stopped in the power grid (PDN-0185), because the core was too
+narrow for the TopMetal2 straps, and the 4235 um2 of cells did not fit the core either. The die is
+130 by 130 um (core 94.6 by 90.7 um, 54% used).
+
+## Sequencer synthesis and bench
+- `splitnets -ports` broke N and MODE into single-bit ports, which the d_cosim wrapper and the
+  benches address as vectors. It was dropped.
+- Yosys reported the kit cells as "used but has no driver" until the Liberty was read before the RTL.
+- A reset value of 4 on the N register needed a set flip-flop. It resets to 0, because it is always
+  loaded before it is used.
+- The testbench hung when READY never rose. It now fails after 200000 clock edges.
+- A held value exactly at the 0.5 mV limit failed on floating-point rounding. The check allows 1 nV
+  for rounding alone.
+- Icarus needs a variable as `$urandom`'s seed and refused a declaration inside a loop, so both were
+  reworked and one testbench runs in Verilator and Icarus.
+
+## Planted fault that moves the model
+The fault had to move a figure of the model bench and be caught by a short row. A VBNC bias diode ten
+times too wide (17 um) put the output common mode 46 to 560 mV off VCM, so the selftest bench printed
+no figure at all. Half its length (2 um) doubled the test-mode gain error to -0.25 to -0.37%, still
+inside the 0.5% row. Four times the width (6.8 um) took the fitted gain past the capture check's 1%.
+Three times the width (5.1 um) reads -0.57 to -0.89% at every corner and is the planted fault. All of
+these were runs of the selftest bench at the four corners on a patched copy.
