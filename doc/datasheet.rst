@@ -184,21 +184,21 @@ margin is the distance from the worst value to the nearest limit. The table is w
      - worst
      - margin
    * - function_tt
-     - 32 
      - 32
-     - 
-     - 
-     - 
      - 32
-     - 0 
+     -
+     -
+     -
+     - 32
+     - 0
    * - function
-     - 32 
      - 32
      - 32
      - 32
      - 32
      - 32
-     - 0 
+     - 32
+     - 0
    * - sfdr
      - at least 66 dB
      - 86.78
@@ -274,9 +274,9 @@ margin is the distance from the worst value to the nearest limit. The table is w
    * - test_gain_error_mismatch
      - -0.5 to 0.5 %
      - -0.1447
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -0.1447
      - 0.3553 %
    * - test_short
@@ -290,17 +290,17 @@ margin is the distance from the worst value to the nearest limit. The table is w
    * - test_short_mismatch
      - -10 to 10 mV
      - -5.324
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -5.324
      - 4.676 mV
    * - power
      - at most 7.5 mW
      - 2.572
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 2.572
      - 4.928 mW
    * - startup
@@ -314,9 +314,9 @@ margin is the distance from the worst value to the nearest limit. The table is w
    * - model_agreement
      - -3 to 3 dB
      - 0.048
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.048
      - 2.952 dB
    * - model_sndr_stretch (stretch)
@@ -328,114 +328,114 @@ margin is the distance from the worst value to the nearest limit. The table is w
      - 70.59
      - 4.588 dB
    * - sequencer_bench
-     - at most 0 
+     - at most 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
-     - 0 
+     - 0
    * - sequencer_reset
-     - at most 0 
+     - at most 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
-     - 0 
+     - 0
    * - flow_violations
-     - at most 0 
+     - at most 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
-     - 0 
+     - 0
    * - setup_slack_slow
      - at least 0 ns
      - 7.196
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 7.196
      - 7.196 ns
    * - hold_slack_slow
      - at least 0 ns
      - 0.2655
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.2655
      - 0.2655 ns
    * - setup_slack_fast
      - at least 0 ns
      - 7.586
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 7.586
      - 7.586 ns
    * - hold_slack_fast
      - at least 0 ns
      - 0.1259
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.1259
      - 0.1259 ns
    * - cosim_warmup
-     - 20 
      - 20
-     - 
-     - 
-     - 
      - 20
-     - 0 
+     -
+     -
+     -
+     - 20
+     - 0
    * - cosim_sequence
-     - 4 
      - 4
-     - 
-     - 
-     - 
      - 4
-     - 0 
+     -
+     -
+     -
+     - 4
+     - 0
    * - cosim_rules
-     - at most 0 
+     - at most 0
      - 0
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0
-     - 0 
+     - 0
    * - cosim_gain_error
      - -0.5 to 0.5 %
      - -0.1424
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -0.1424
      - 0.3576 %
    * - cosim_short
      - -10 to 10 mV
      - -0.003
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -0.003
      - 9.997 mV
    * - cosim_ready_hold
      - at most 0.5 mV
      - 0.0012
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - 0.0012
      - 0.4988 mV
    * - stress
      - at least 0 V
-     - 
-     - 
-     - 
+     -
+     -
+     -
      - -0.8044
      - -0.8044
      - -0.8044 V

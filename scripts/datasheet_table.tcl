@@ -107,7 +107,7 @@ if {[catch {
         set unit [dict get $fields unit]
         set bounds $fields
         puts "   * - $row[expr {[dict get $fields stretch] ? " (stretch)" : ""}]"
-        puts "     - [limit_text $fields] $unit"
+        puts "     - [string trim "[limit_text $fields] $unit"]"
         set worst ""
         foreach corner $corners {
             if {[dict exists $values $row $corner]} {
@@ -117,11 +117,11 @@ if {[catch {
                     set worst $value
                 }
             } else {
-                puts "     - "
+                puts "     -"
             }
         }
         puts "     - [format %.4g $worst]"
-        puts "     - [format %.4g [margin $worst $bounds]] $unit"
+        puts "     - [string trim "[format %.4g [margin $worst $bounds]] $unit"]"
     }
 } message]} {
     puts stderr "datasheet_table: $message"
