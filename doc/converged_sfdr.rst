@@ -69,7 +69,8 @@ is 7) holds the truncation error, and with it the edge, tighter, and keeps the s
 every corner. We use gear, reltol 1e-4 and trtol 1 (``crossed/converged.toml``), and the model bench's
 transistor run uses the same. The tt run at a ten times tighter reltol (``crossed/converged_check.toml``)
 reads 105.575 dB against 105.711 dB, 0.14 dB apart, with the same edge spread and HD3 within 0.11 dB,
-so the figure has converged. It took about twice as long.
+so the figure has converged. It took about twice as long. The largest step (0.3 ns in the hold deck)
+was not varied, because trtol alone brought the spread below 0.3 ps at every corner.
 
 Results
 -------
