@@ -28,11 +28,9 @@ proc dft_power {values} {
     return $powers
 }
 
-# Fundamental over the largest other bin, DC excluded. A fundamental 200 dB
-# below the largest bin counts as absent, and an exact zero spur is held at
-# 300 dB so that a number is still printed.
-proc dft_sfdr {values fundamental} {
-    set powers [dft_power $values]
+# Power in the fundamental bin, which must lie inside the spectrum and hold
+# power. A fundamental 200 dB below the largest bin counts as absent.
+proc dft_fundamental_power {powers fundamental} {
     if {$fundamental < 1 || $fundamental >= [llength $powers]} {
         error "fundamental bin $fundamental is outside 1 to [expr {[llength $powers] - 1}]"
     }
@@ -40,6 +38,14 @@ proc dft_sfdr {values fundamental} {
     if {$signal <= 1e-20 * [tcl::mathfunc::max {*}$powers]} {
         error "no power in the fundamental bin $fundamental"
     }
+    return $signal
+}
+
+# Fundamental over the largest other bin, DC excluded. An exact zero spur is
+# held at 300 dB so that a number is still printed.
+proc dft_sfdr {values fundamental} {
+    set powers [dft_power $values]
+    set signal [dft_fundamental_power $powers $fundamental]
     set spur 0.0
     for {set bin 1} {$bin < [llength $powers]} {incr bin} {
         if {$bin != $fundamental} {
@@ -61,17 +67,14 @@ proc dft_alias_bin {frequency sample_rate points} {
     if {abs($cycles - $bin) > 0.05} {
         error [format "the tone spans %.3f cycles of the %d-point record, so it is not coherent" $cycles $points]
     }
-    set bin [expr {$bin % $points}]
-    if {2 * $bin > $points} {
-        set bin [expr {$points - $bin}]
-    }
+    set bin [dft_harmonic_bin $bin 1 $points]
     if {$bin == 0} {
         error "the tone aliases to DC"
     }
     return $bin
 }
 
-# Bin of the harmonic of the given order, folded like the fundamental
+# Bin of the harmonic of the given order, folded into 0 to points/2
 proc dft_harmonic_bin {fundamental order points} {
     set bin [expr {($fundamental * $order) % $points}]
     if {2 * $bin > $points} {
@@ -168,13 +171,7 @@ proc dft_spectrum {values} {
 # Fundamental over everything else but DC, in dB
 proc dft_sndr {values fundamental} {
     set powers [dft_spectrum $values]
-    if {$fundamental < 1 || $fundamental >= [llength $powers]} {
-        error "fundamental bin $fundamental is outside 1 to [expr {[llength $powers] - 1}]"
-    }
-    set signal [lindex $powers $fundamental]
-    if {$signal <= 1e-20 * [tcl::mathfunc::max {*}$powers]} {
-        error "no power in the fundamental bin $fundamental"
-    }
+    set signal [dft_fundamental_power $powers $fundamental]
     set rest [expr {[tcl::mathop::+ {*}[lrange $powers 1 end]] - $signal}]
     set rest [expr {max($rest, $signal * 1e-30)}]
     return [expr {10 * log10($signal / $rest)}]
@@ -183,12 +180,7 @@ proc dft_sndr {values fundamental} {
 # SFDR as dft_sfdr gives it, from the FFT's spectrum where the count allows it
 proc dft_fft_sfdr {values fundamental} {
     set powers [dft_spectrum $values]
-    if {$fundamental < 1 || $fundamental >= [llength $powers]} {
-        error "fundamental bin $fundamental is outside 1 to [expr {[llength $powers] - 1}]"
-    }
-    if {[lindex $powers $fundamental] <= 1e-20 * [tcl::mathfunc::max {*}$powers]} {
-        error "no power in the fundamental bin $fundamental"
-    }
+    dft_fundamental_power $powers $fundamental
     set spur [lindex [dft_largest_spur $powers $fundamental] 0]
     return [expr {-[dft_dbc $powers $fundamental $spur]}]
 }

@@ -19,7 +19,6 @@ vclk clk_src 0 pulse(0 {vddl} 9.95n 0.1n 0.1n 9.9n 20n)
 rclk clk_src clk_drv 50
 xclkbuf clk clk_drv vddlb 0 sg13g2_buf_4
 
-
 * 1 pF a side
 xloadp outp 0 cap_cmim w=25.8u l=25.8u
 xloadn outn 0 cap_cmim w=25.8u l=25.8u
