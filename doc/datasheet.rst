@@ -121,6 +121,14 @@ Operating conditions
      - 1.6 Vpp differential, common mode 1.1 to 1.3 V
    * - Load
      - 1 pF a side
+   * - Input source
+     - 25 ohm a side
+   * - VREFP, VREFN source
+     - 10 ohm each
+
+Every row is measured with these sources. The test-mode gain error grows with the reference source
+impedance, and with the references driven through 100 ohm it fails its limit at ss_125. The aperture
+delay includes the input source's lag.
 
 The corners that every row is judged at are tt (3.3 V, 27 C, VDDL 1.2 V), ss_125 and ss_m40
 (2.97 V, VDDL 1.08 V, passives wcs) and ff_m40 (3.63 V, VDDL 1.32 V, passives bcs).
@@ -565,10 +573,10 @@ Aperture
 --------
 
 The held value is the input at the instant the SUM switch opens, about 0.1 to 0.2 ns before phi1e
-crosses VDD/2, less the network's lag. The fitted aperture delay from CLK rising is 0.24 ns
-(ff_m40), 0.32 ns (tt), 0.37 ns (ss_m40) and 0.38 ns (ss_125) in the CI run, a spread of 0.13 ns
-over the corners (the aperture row, within 0.5 ns of CLK), and it moves by at most 7 ps over 10
-mismatch seeds at tt (converged runs). The path from CLK to phi1e is the only timing that sets it. Its sensitivity to VDDL, printed by
+crosses VDD/2, less the network's lag. The fitted aperture delay from CLK rising, with the input
+through 25 ohm a side, is 0.24 ns (ff_m40), 0.32 ns (tt), 0.37 ns (ss_m40) and 0.38 ns (ss_125) in
+the CI run, a spread of 0.13 ns over the corners (the aperture row, within 0.5 ns of CLK), and it
+moves by at most 7 ps over 10 mismatch seeds at tt (converged runs). The path from CLK to phi1e is the only timing that sets it. Its sensitivity to VDDL, printed by
 the phase_gen bench, is 0.18 ps/mV at ff_m40, 0.39 at tt, 0.86 at ss_125 and 1.23 at ss_m40, and
 1.82 ps/mV at the crossed corner sf_m40_cross (``doc/crossed_corners.rst``). The 0.5 ps/mV aim is
 met at tt and ff_m40 only. CLK to phi2, the start of the hold, is 1.65 ns (ff_m40) to 3.60 ns
@@ -579,8 +587,8 @@ Linearity
 
 The SFDR row is judged on the CI hold run, whose figure is a floor set by the simulator: at the
 default reltol the phi1e edge moves by several ps between captures and holds the 32-point SFDR near
-87 dB. The IP's SFDR is that of the converged runs (gear, reltol 1e-4, trtol 1), which keep the edge
-spread below 0.3 ps. ``doc/converged_sfdr.rst`` has every run.
+87 dB. The IP's SFDR in steady state is that of the converged runs (gear, reltol 1e-4, trtol 1),
+which keep the edge spread below 0.3 ps. ``doc/converged_sfdr.rst`` has every run.
 
 The converged runs (``make converged``, on the circuit and hold bench of commit 2b9f459) read:
 
@@ -648,7 +656,10 @@ Supply power at tt, 50 MHz and N = 4 is 2.57 mW (the power row, against 7.5 mW),
 from VDD. From 0 V with VDDL at either end the first settled held value comes 90.1 ns after both
 supplies reach 90% (startup row). From reset with the supplies up and the CMFB control at a rail it
 comes within 580 to 820 ns (the project's startup_rail row, worst ff_m40 from VDD), inside the 20
-warm-up captures at N = 4 (1600 ns) that the sequencer makes after reset.
+warm-up captures at N = 4 (1600 ns) that the sequencer makes after reset. Both start-up figures
+are for a DC input. From 0 V with a full-scale sine the held values settle with the output common
+mode, which at the slow corners takes most of the 20 warm-up captures, so the first marked records
+after power-up read a lower SFDR than the steady-state figures under Linearity.
 
 Test mode
 ---------

@@ -280,3 +280,9 @@ Review of the drawn core
      - The main job writes build/hold.png and says so. ``make plots`` renews the committed plots from the
        runs that the datasheet names.
      - The main job on a clean clone.
+   * - 24
+     - Start-up was given for a DC input only, and no source impedance was named, though gain error and
+       aperture depend on it.
+     - minor
+     - The datasheet and README say so and name the benches' sources.
+     - None; documents only.

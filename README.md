@@ -62,8 +62,8 @@ first build, with every block a schematic. `doc/datasheet.rst` gives every row a
 | shorted-input readback | within 10 mV | -0.09 mV | -0.49 mV | ss_125 |
 | shorted-input readback, 30 mismatch seeds at tt | within 10 mV | -3.3 mV | -5.32 mV | tt |
 | supply power at 50 MHz, N = 4 | <= 7.5 mW | 2.33 mW | 2.57 mW | tt |
-| start-up from 0 V, VDDL at either end | <= 2000 ns | 1700 ns (with the rail starts) | 90.1 ns | ss_125 |
-| start-up from either CMFB rail (the project's startup_rail row) | <= 2000 ns | in the row above | 820.1 ns | ff_m40, from VDD |
+| start-up from 0 V, DC input, VDDL at either end | <= 2000 ns | 1700 ns (with the rail starts) | 90.1 ns | ss_125 |
+| start-up from either CMFB rail, DC input (the project's startup_rail row) | <= 2000 ns | in the row above | 820.1 ns | ff_m40, from VDD |
 | device ratings (the project's stress row) | margin >= 0 V | -1.05 V | -0.804 V (125 C), -0.725 V (-40 C), unmet | ff_m40 |
 | model SFDR minus transistor SFDR, 32 samples (model_agreement) | within 3 dB | not built | 0.048 dB | tt |
 | model SNDR, 4096 samples (stretch) | >= 66 dB | not built | 70.6 dB | ss_125 |
@@ -89,8 +89,8 @@ Moves of more than a tenth of a row's margin against the first build, and what w
 
 The SFDR row is judged on the CI hold run, whose figure is a floor set by the simulator: at the
 default reltol the phi1e edge moves by 1.2 to 3.3 ps from capture to capture in that run, which holds
-the 32-point SFDR at 86.6 to 88.1 dB with no harmonic structure. The IP's SFDR is that of the
-converged runs (gear, reltol 1e-4, trtol 1, edge spread below 0.3 ps): 105.7 dB at tt, 96.5 dB at
+the 32-point SFDR at 86.6 to 88.1 dB with no harmonic structure. The IP's SFDR in steady state is that
+of the converged runs (gear, reltol 1e-4, trtol 1, edge spread below 0.3 ps): 105.7 dB at tt, 96.5 dB at
 ss_125, 100.8 dB at ss_m40 and 110.0 dB at ff_m40, 104.8 to 105.7 dB over 10 mismatch seeds at tt,
 and 93.8 to 110.3 dB with the input common mode at 1.1 or 1.3 V at the slow and fast corners, so the
 input common-mode range of 1.1 to 1.3 V holds. A tt run at a ten times tighter reltol reads 0.14 dB
@@ -260,9 +260,9 @@ unmerged extraction.
 
 | port | direction | level | description |
 |---|---|---|---|
-| INP, INN | in | analog | 1.6 Vpp differential full scale, common mode 1.2 V |
+| INP, INN | in | analog | 1.6 Vpp differential full scale, common mode 1.2 V, from 25 ohm a side |
 | OUTP, OUTN | out | analog | held output, common mode VCM, 1 pF a side |
-| VREFP, VREFN | in | analog | 1.6 V and 0.8 V |
+| VREFP, VREFN | in | analog | 1.6 V and 0.8 V, from 10 ohm each |
 | IBIAS | in | analog | 10 uA into the pin |
 | CLK | in | 1.2 V | 50 MHz, rising edge samples |
 | WIN | in | 1.2 V | high for the CLK period that ends on the captured edge |
