@@ -127,8 +127,10 @@ Operating conditions
      - 10 ohm each
 
 Every row is measured with these sources. The test-mode gain error grows with the reference source
-impedance, and with the references driven through 100 ohm it fails its limit at ss_125. The aperture
-delay includes the input source's lag.
+impedance, and with the references driven through 100 ohm it fails its limit at ss_125: -0.67%
+against -0.24% through 10 ohm (``signoff sim`` of the selftest bench at ss_125 on a copy of commit
+c8b43a8 with the fixture's two reference resistors at 100 ohm, beside an unchanged copy, outside CI).
+The aperture delay includes the input source's lag.
 
 The corners that every row is judged at are tt (3.3 V, 27 C, VDDL 1.2 V), ss_125 and ss_m40
 (2.97 V, VDDL 1.08 V, passives wcs) and ff_m40 (3.63 V, VDDL 1.32 V, passives bcs).

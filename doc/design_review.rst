@@ -281,8 +281,8 @@ Review of the drawn core
        runs that the datasheet names.
      - The main job on a clean clone.
    * - 24
-     - Start-up was given for a DC input only, and no source impedance was named, though gain error and
-       aperture depend on it.
+     - Start-up was given for a DC input only, and no source was named, though gain error and aperture
+       depend on it.
      - minor
-     - The datasheet and README say so and name the benches' sources.
-     - None; documents only.
+     - The datasheet and README say so and name the sources.
+     - selftest at ss_125 through 100 ohm, outside CI.
